@@ -1,0 +1,24 @@
+PYTHON ?= python3
+CONFIG := signoff/crest.toml
+CORNER ?= tt
+
+.PHONY: all test sim bench signoff clean
+
+all: cosim
+
+include rtl/build.mk
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+sim: all
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,72 @@
+crest_channel wake-up, gain and pulse shape
+.include $ROOT/spice/crest_channel.spice
+.include $ROOT/spice/shaper.spice
+.include $ROOT/spice/wake_sequencer.spice
+
+.param pdinit=1 clkamp={vddd}
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vext vext 0 {vdd}
+
+xdut vdda 0 vddd 0 in out ibias pd clk rst_n trim4 trim3 trim2 trim1 trim0 ready crest_channel
+
+* bench current from outside the ip
+iref vext ibias 10u
+
+* detector, leakage drawn out of in
+cdet in 0 10p
+ileak in 0 1n
+
+* 100 fc charges at 10 us and 110 us
+vq q 0 pwl(0 1 10u 1 10.005u 0 110u 0 110.005u -1)
+rq q qs 50
+cinj qs in 100f
+
+* logic pins through a source impedance; clock stops after ready
+vpd pdsrc 0 pwl(0 {pdinit*vddd} 10n {pdinit*vddd} 12n 0)
+rpd pdsrc pd 1k
+vrst rstsrc 0 {vddd}
+rrst rstsrc rst_n 1k
+vclk clksrc 0 pulse(0 {clkamp} 50n 1n 1n 49n 100n 70)
+rclk clksrc clk 50
+vt4 t4 0 {vddd}
+vt0 t0 0 0
+rt4 t4 trim4 1k
+rt3 t0 trim3 1k
+rt2 t0 trim2 1k
+rt1 t0 trim1 1k
+rt0 t0 trim0 1k
+
+* next stage and pin loads
+cload out 0 2p
+cready ready 0 50f
+
+.save v(out) v(ready) v(xdut.csa_out) i(vdda) i(vddd) v(ibias)
+
+.control
+set num_threads=1
+set wr_singlescale
+option interp
+
+* wake from power-down at 0, charges at 10 us and 110 us
+tran 2n 130u 0 10n
+wrdata wake.txt v(out)
+meas tran ready_at_100 find v(ready) at=100u
+meas tran p_vdda avg i(vdda) from=100u to=109u
+meas tran p_vddd avg i(vddd) from=100u to=109u
+meas tran v_ibias avg v(ibias) from=100u to=109u
+let power = -(p_vdda * {vdd} + p_vddd * {vddd}) + v_ibias * 10u
+let power_mw = power * 1e3
+echo "power_mw = $&power_mw"
+let ready_high = ready_at_100 / {vddd}
+echo "ready_high = $&ready_high"
+
+* reference: active operating point, switches open, clock stopped
+alterparam pdinit=0
+alterparam clkamp=0
+reset
+tran 2n 30u 0 10n
+wrdata active.txt v(out) v(xdut.pre_a) v(xdut.frst_a)
+.endc
+.end

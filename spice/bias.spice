@@ -1,0 +1,39 @@
+.subckt bias vdda vssa ibias ib_csa ib_amp1 ib_amp2 vref1 vbl vg_rst pd pdb pre preb
+
+* reference diode, bench current keeps flowing in power-down
+xref     ibias ibias vssa vssa sg13_lv_nmos w=4u l=2u      ; long for mirror matching, vgs about 0.5 v
+
+* 10 ua sinks to the blocks
+xsink_csa  sc  ibias vssa vssa sg13_lv_nmos w=4u l=2u
+xcut_csa   ib_csa pdb sc vssa sg13_lv_nmos w=2u l=0.13u    ; power-down cut
+xsink_amp1 sa1 ibias vssa vssa sg13_lv_nmos w=4u l=2u
+xcut_amp1  ib_amp1 pdb sa1 vssa sg13_lv_nmos w=2u l=0.13u
+xsink_amp2 sa2 ibias vssa vssa sg13_lv_nmos w=4u l=2u
+xcut_amp2  ib_amp2 pdb sa2 vssa sg13_lv_nmos w=2u l=0.13u
+
+* vref1 replica of the csa input device
+xrep_cut  srep pd vdda vdda sg13_lv_pmos w=20u l=0.13u     ; under 1 mv drop at 10 ua
+xrep      vrep vrep srep vdda sg13_lv_pmos w=4u l=0.5u ng=2   ; csa input device at 1/80 of its width
+xsink_rep drep ibias vssa vssa sg13_lv_nmos w=4u l=2u
+xcut_rep  vrep pdb drep vssa sg13_lv_nmos w=2u l=0.13u
+
+* vref1 filter, bypassed during precharge
+xfilt     vref1 vssa vrep vref1 sg13_lv_pmos w=0.15u l=100u  ; about 20 mohm in triode, body at the output side
+xbyp_n    vrep pre vref1 vssa sg13_lv_nmos w=0.5u l=0.13u
+xbyp_p    vrep preb vref1 vdda sg13_lv_pmos w=0.5u l=0.13u
+xcfilt1   vref1 vdda cap_cmim w=40u l=40u                   ; 2.4 pf, referred to vdda as the csa input is
+xcfilt2   vref1 vdda cap_cmim w=40u l=40u
+xclamp    vref1 pd vssa vssa sg13_lv_nmos w=0.5u l=0.5u     ; holds in near vssa in power-down
+
+* baseline reference, 10 ua into rppd
+xbl_diode pbl pbl vdda vdda sg13_lv_pmos w=4u l=1u
+xsink_bl  dbl ibias vssa vssa sg13_lv_nmos w=4u l=2u
+xcut_bl   pbl pdb dbl vssa sg13_lv_nmos w=2u l=0.13u
+xoff_bl   pbl pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u     ; mirror gate to vdda in power-down
+xsrc_bl   sbl pbl vdda vdda sg13_lv_pmos w=4u l=1u
+xcut_bl2  vbl pd sbl vdda sg13_lv_pmos w=4u l=0.13u
+xrbl      vbl vssa vssa rppd w=1u l=134u b=0                 ; 35 kohm for 0.35 v
+
+* reset gate bias
+xrst      vg_rst vdda vssa vssa sg13_lv_nmos w=1u l=0.13u  ; vg_rst held at vssa
+.ends
