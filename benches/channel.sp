@@ -18,17 +18,19 @@ iref vext ibias 10u
 cdet in 0 10p
 ileak in 0 1n
 
-* 100 fc charges at 10 us and 110 us
-vq q 0 pwl(0 1 10u 1 10.005u 0 110u 0 110.005u -1)
+* 100 fc charges 10 us and 110 us after the release
+vq q 0 pwl(0 1 11u 1 11.005u 0 111u 0 111.005u -1)
 rq q qs 50
 cinj qs in 100f
 
-* logic pins through a source impedance; clock stops after ready
-vpd pdsrc 0 pwl(0 {pdinit*vddd} 10n {pdinit*vddd} 12n 0)
+* Power-down is released at 1 us, after the first clock edges. Verilator starts
+* its flops at 0 and sees no reset edge at the operating point, so the sequencer
+* takes its reset state only from a clock edge while pd is still high.
+vpd pdsrc 0 pwl(0 {pdinit*vddd} 1u {pdinit*vddd} 1.002u 0)
 rpd pdsrc pd 1k
 vrst rstsrc 0 {vddd}
 rrst rstsrc rst_n 1k
-vclk clksrc 0 pulse(0 {clkamp} 50n 1n 1n 49n 100n 70)
+vclk clksrc 0 pulse(0 {clkamp} 50n 1n 1n 49n 100n 80)
 rclk clksrc clk 50
 vt4 t4 0 {vddd}
 vt0 t0 0 0
@@ -49,13 +51,13 @@ set num_threads=1
 set wr_singlescale
 option interp
 
-* wake from power-down at 0, charges at 10 us and 110 us
-tran 2n 130u 0 10n
+* wake from power-down
+tran 2n 131u 0 10n
 wrdata wake.txt v(out)
-meas tran ready_at_100 find v(ready) at=100u
-meas tran p_vdda avg i(vdda) from=100u to=109u
-meas tran p_vddd avg i(vddd) from=100u to=109u
-meas tran v_ibias avg v(ibias) from=100u to=109u
+meas tran ready_at_100 find v(ready) at=101u
+meas tran p_vdda avg i(vdda) from=101u to=110u
+meas tran p_vddd avg i(vddd) from=101u to=110u
+meas tran v_ibias avg v(ibias) from=101u to=110u
 let power = -(p_vdda * {vdd} + p_vddd * {vddd}) + v_ibias * 10u
 let power_mw = power * 1e3
 echo "power_mw = $&power_mw"
@@ -66,7 +68,7 @@ echo "ready_high = $&ready_high"
 alterparam pdinit=0
 alterparam clkamp=0
 reset
-tran 2n 30u 0 10n
+tran 2n 31u 0 10n
 wrdata active.txt v(out) v(xdut.pre_a) v(xdut.frst_a)
 .endc
 .end
