@@ -1,4 +1,5 @@
 rc low-pass output noise for the kt/c test of tools/noise.py
+* generator of rc_noise.txt, which is committed beside it: cd tests/cases && ngspice -b rc_noise.sp
 
 vin in 0 dc 0 ac 1
 r1 in out 1k
