@@ -134,7 +134,8 @@ alter @iloop2[acmag] = 0
 tran 2n 40u
 meas tran base find v(out) at=4.9u
 meas tran pk max v(out) from=5u to=15u
-meas tran tpk when v(out)=pk from=5u to=15u
+let slope = deriv(v(out))
+meas tran tpk when slope=0 cross=1 from=5.1u to=15u
 meas tran tlo min v(out) from=8u to=40u
 meas tran thi max v(out) from=8u to=40u
 let gain = (pk-base)/0.1

@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""ENC of the noise bench, with the largest contributions for the log."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
+
+import noise  # noqa: E402
+from pulse import measure  # noqa: E402
+from wrdata import read_columns  # noqa: E402
+
+CHARGE = 100e-15
+CHARGE_TIME = 1e-6
+STOP = 5e-6
+FSTOP = 100e6
+SHOWN = 12
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    pulse = measure(*read_columns(folder / "pulse.txt", 1, stop=STOP), CHARGE_TIME, polarity=1)
+    gain = pulse.amplitude / CHARGE
+    rms, enc = noise.measure(folder / "spectrum.txt", FSTOP, gain)
+
+    # integrated contributions, as ngspice prints them in the noise2 plot
+    totals = {}
+    for line in (folder / "contributions.txt").read_text().splitlines():
+        match = re.match(r"\s*onoise_total_(\S+)\s*=\s*(\S+)", line)
+        if match:
+            totals[match.group(1)] = float(match.group(2))
+
+    # a device's parts (thermal, 1/f) repeat under its own name with a suffix
+    contributions = [(value, name) for name, value in totals.items()
+                     if not any(name.startswith(other + "_") for other in totals)]
+    if not contributions:
+        raise SystemExit("noise: no contributions in contributions.txt")
+    contributions.sort(reverse=True)
+    for value, name in contributions[:SHOWN]:
+        print(f"contribution {name}: {value / gain / noise.ELECTRON:.1f} e")
+
+    print(f"gain_mv_fc = {pulse.amplitude * 1e3 / (CHARGE * 1e15):.6g}")
+    print(f"noise_rms_uv = {1e6 * rms:.6g}")
+    print(f"enc_e = {enc:.6g}")
+
+
+if __name__ == "__main__":
+    main()
