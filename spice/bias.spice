@@ -1,4 +1,4 @@
-.subckt bias vdda vssa ibias ib_csa ib_amp1 ib_amp2 vref1 vbl vg_rst pd pdb pre preb
+.subckt bias vdda vssa ibias ib_csa ib_amp1 ib_amp2 vref1 vrep vbl vg_rst pd pdb pre preb
 
 * reference diode, bench current keeps flowing in power-down
 xref     ibias ibias vssa vssa sg13_lv_nmos w=4u l=2u      ; long for mirror matching, vgs about 0.5 v

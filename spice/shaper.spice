@@ -1,4 +1,4 @@
-.subckt shaper vdda vssa pz out vref1 vbl ib_amp1 ib_amp2 pd pdb pre preb
+.subckt shaper vdda vssa pz out vref1 vrep vbl ib_amp1 ib_amp2 pd pdb pre preb
 
 * first biquad, rd also sets the cr pole with cd
 xrd        pz a1 vssa rppd w=1u l=50.35u b=0
@@ -12,7 +12,7 @@ xload1a    v1 vssa cap_cmim w=80u l=80u
 xload1b    v1 vssa cap_cmim w=80u l=80u
 
 * vref2 divider and filter
-xdiv_top   vref1 vdiv vssa rppd w=0.5u l=235u b=0
+xdiv_top   vrep vdiv vssa rppd w=0.5u l=235u b=0
 xdiv_bot   vdiv vbl vssa rppd w=0.5u l=549u b=0
 xfilt      vdiv vdda vref2 vssa sg13_lv_nmos w=0.15u l=50u
 xfilt_byp_n vdiv pre vref2 vssa sg13_lv_nmos w=0.5u l=0.13u
