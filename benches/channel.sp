@@ -44,12 +44,11 @@ rt0 t0 trim0 1k
 cload out 0 2p
 cready ready 0 50f
 
-.save v(out) v(ready) v(xdut.csa_out) i(vdda) i(vddd) v(ibias)
+.save v(out) v(ready) v(xdut.csa_out) v(xdut.pre_a) v(xdut.frst_a) i(vdda) i(vddd) v(ibias)
 
 .control
 set num_threads=1
 set wr_singlescale
-option interp
 
 * wake from power-down
 tran 2n 131u 0 10n

@@ -40,7 +40,6 @@ cready ready 0 50f
 .control
 set num_threads=1
 set wr_singlescale
-option interp
 let step = 0
 while step < 9
   let qv = step * 0.25

@@ -41,7 +41,6 @@ cready ready 0 50f
 .control
 set num_threads=1
 set wr_singlescale
-option interp
 tran 2n 5u 0 10n
 wrdata pulse.txt v(out)
 noise v(out) vq dec 20 100 100meg 1

@@ -13,7 +13,7 @@ xcut_amp2  ib_amp2 pdb sa2 vssa sg13_lv_nmos w=2u l=0.13u
 
 * vref1 replica of the csa input device
 xrep_cut  srep pd vdda vdda sg13_lv_pmos w=20u l=0.13u     ; under 1 mv drop at 10 ua
-xrep      vrep vrep srep vdda sg13_lv_pmos w=4u l=0.5u ng=2   ; csa input device at 1/80 of its width
+xrep      vrep vrep srep vdda sg13_lv_pmos w=2.5u l=0.2u       ; csa input device at 1/80 of its width and current
 xsink_rep drep ibias vssa vssa sg13_lv_nmos w=4u l=2u
 xcut_rep  vrep pdb drep vssa sg13_lv_nmos w=2u l=0.13u
 
@@ -23,7 +23,8 @@ xbyp_n    vrep pre vref1 vssa sg13_lv_nmos w=0.5u l=0.13u
 xbyp_p    vrep preb vref1 vdda sg13_lv_pmos w=0.5u l=0.13u
 xcfilt1   vref1 vdda cap_cmim w=40u l=40u                   ; 2.4 pf, referred to vdda as the csa input is
 xcfilt2   vref1 vdda cap_cmim w=40u l=40u
-xclamp    vref1 pd vssa vssa sg13_lv_nmos w=0.5u l=0.5u     ; holds in near vssa in power-down
+* the clamp sits on vrep, because its leakage at 85 c across the filter would offset vref1
+xclamp    vrep pd vssa vssa sg13_lv_nmos w=0.5u l=0.5u      ; holds vref1 and in near vssa in power-down
 
 * baseline reference, 10 ua into rppd
 xbl_diode pbl pbl vdda vdda sg13_lv_pmos w=4u l=1u
