@@ -44,7 +44,7 @@ rt0 t0 trim0 1k
 cload out 0 2p
 cready ready 0 50f
 
-.save v(out) v(ready) v(xdut.csa_out) v(xdut.pre_a) v(xdut.frst_a) i(vdda) i(vddd) v(ibias)
+.save v(vdda) v(vddd) v(out) v(ready) v(xdut.csa_out) v(xdut.pre_a) v(xdut.frst_a) i(vdda) i(vddd) v(ibias)
 
 .control
 set num_threads=1
@@ -57,10 +57,12 @@ meas tran ready_at_100 find v(ready) at=101u
 meas tran p_vdda avg i(vdda) from=101u to=110u
 meas tran p_vddd avg i(vddd) from=101u to=110u
 meas tran v_ibias avg v(ibias) from=101u to=110u
-let power = -(p_vdda * {vdd} + p_vddd * {vddd}) + v_ibias * 10u
+meas tran v_vdda avg v(vdda) from=101u to=110u
+meas tran v_vddd avg v(vddd) from=101u to=110u
+let power = -(p_vdda * v_vdda + p_vddd * v_vddd) + v_ibias * 10u
 let power_mw = power * 1e3
 echo "power_mw = $&power_mw"
-let ready_high = ready_at_100 / {vddd}
+let ready_high = ready_at_100 / v_vddd
 echo "ready_high = $&ready_high"
 
 * reference: active operating point, switches open, clock stopped

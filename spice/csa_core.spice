@@ -15,12 +15,12 @@ xfb3 fb3 pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * input device and folded cascode
 xin fold in vdda vdda sg13_lv_pmos w=200u l=0.2u ng=20       ; about 700 uA, vsg above the shaper pairs plus tail at every corner
-xsink fold vbn fsink vssa sg13_lv_nmos w=45u l=1u ng=9       ; input plus cascode current
+xsink fold vbn fsink vssa sg13_lv_nmos w=43u l=1u ng=9       ; input plus cascode current
 xfsink fsink pdb vssa vssa sg13_lv_nmos w=40u l=0.13u ng=8   ; foot switch, under 10 mV at 750 uA
 xcas load vcn fold vssa sg13_lv_nmos w=10u l=0.3u ng=2
 xload load load vdda vdda sg13_lv_pmos w=40u l=0.3u ng=8     ; low-impedance fold, pole near 1 GHz
 xmirror mid load vdda vdda sg13_lv_pmos w=40u l=0.3u ng=8
-xmsink mid vbn fmid vssa sg13_lv_nmos w=4.8u l=1u ng=1       ; 80 uA, sets the cascode current through the loop
+xmsink mid vbn fmid vssa sg13_lv_nmos w=3u l=1u ng=1         ; 65 uA, sets the cascode current through the loop
 xfmid fmid pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1
 
 * class-ab output, quasi-floating gate on the pull-down

@@ -20,9 +20,9 @@ xfilt_byp_p vdiv preb vref2 vdda sg13_lv_pmos w=0.5u l=0.13u
 xfilt_c    vref2 vssa cap_cmim w=57.7u l=57.7u
 
 * second biquad
-xr4        v1 a2 vssa rppd w=0.5u l=57.8u b=0
-xr5        a2 out vssa rppd w=0.5u l=135.5u b=0
-xr6        a2 b2 vssa rppd w=0.5u l=130.2u b=0
+xr4        v1 a2 vssa rppd w=0.5u l=58.44u b=0
+xr5        a2 out vssa rppd w=0.5u l=155.76u b=0
+xr6        a2 b2 vssa rppd w=0.5u l=113.26u b=0
 xc3        a2 vssa cap_cmim w=57.7u l=57.7u
 xc4        out b2 cap_cmim w=18.26u l=18.26u
 xload2     out vssa cap_cmim w=57.7u l=57.7u

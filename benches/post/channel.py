@@ -24,7 +24,10 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
 
     time, out = read_columns(folder / "wake.txt", 1, stop=WAKE_STOP)
-    early = measure(time, out, EARLY, polarity=1, baseline_window=WINDOW, tail_end=SETTLED - 2 * WINDOW)
+    # the early pulse is measured on the record before the settled charge, so
+    # that the settled pulse can never be taken for its peak
+    first = time < SETTLED - 2 * WINDOW
+    early = measure(time[first], out[first], EARLY, polarity=1, baseline_window=WINDOW)
     settled = measure(time, out, SETTLED, polarity=1, baseline_window=WINDOW)
 
     # reference run from the active operating point, switches open throughout
