@@ -6,21 +6,33 @@ xref ibp ibp rtop vdda sg13_lv_pmos w=2u l=1u ng=1           ; 10 uA diode, long
 xbp1 vbn ibp vdda vdda sg13_lv_pmos w=2u l=1u ng=1
 xbn1 vbn vbn fb1 vssa sg13_lv_nmos w=0.6u l=1u ng=1          ; sink reference, 1/75 of the sink
 xfb1 fb1 pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* The sink mirrors the reference 75 times, so its gate is filtered to keep the
+* reference chain's noise out of the fold node. Bypassed during precharge.
+xvbn_filt vbn vssa vbn_f vbn_f sg13_lv_pmos w=0.15u l=40u ng=1     ; about 15 Mohm, corner under 1 kHz
+xvbn_c1 vbn_f vssa cap_cmim w=70u l=70u                          ; 7.4 pF
+xvbn_c2 vbn_f vssa cap_cmim w=70u l=70u
+xvbn_byp_n vbn pre vbn_f vssa sg13_lv_nmos w=1u l=0.13u ng=1
+xvbn_byp_p vbn preb vbn_f vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xbp2 vcn ibp vdda vdda sg13_lv_pmos w=2u l=1u ng=1
 xbn2 vcn vcn fb2 vssa sg13_lv_nmos w=0.7u l=4u ng=1          ; long, so vcn sits a vdsat above the sink's need
 xfb2 fb2 pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+xvcn_filt vcn vssa vcn_f vcn_f sg13_lv_pmos w=0.15u l=40u ng=1     ; the cascode gate moves the fold node, filtered like vbn
+xvcn_c vcn_f vssa cap_cmim w=70u l=70u
+xvcn_byp_n vcn pre vcn_f vssa sg13_lv_nmos w=1u l=0.13u ng=1
+xvcn_byp_p vcn preb vcn_f vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xbp3 vbq ibp vdda vdda sg13_lv_pmos w=1u l=1u ng=1
 xbn3 vbq vbq fb3 vssa sg13_lv_nmos w=0.4u l=0.5u ng=1        ; quiescent gate level of the pull-down
 xfb3 fb3 pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * input device and folded cascode
 xin fold in vdda vdda sg13_lv_pmos w=200u l=0.2u ng=20       ; about 700 uA, vsg above the shaper pairs plus tail at every corner
-xsink fold vbn fsink vssa sg13_lv_nmos w=43u l=1u ng=9       ; input plus cascode current
+xsink fold vbn_f fsink vssa sg13_lv_nmos w=43u l=1u ng=9       ; input plus cascode current
 xfsink fsink pdb vssa vssa sg13_lv_nmos w=40u l=0.13u ng=8   ; foot switch, under 10 mV at 750 uA
-xcas load vcn fold vssa sg13_lv_nmos w=10u l=0.3u ng=2
+xcas load vcn_f fold vssa sg13_lv_nmos w=10u l=0.3u ng=2
 xload load load vdda vdda sg13_lv_pmos w=40u l=0.3u ng=8     ; low-impedance fold, pole near 1 GHz
 xmirror mid load vdda vdda sg13_lv_pmos w=40u l=0.3u ng=8
-xmsink mid vbn fmid vssa sg13_lv_nmos w=3u l=1u ng=1         ; 65 uA, sets the cascode current through the loop
+xmsink mid vbn_f fmid vssa sg13_lv_nmos w=3u l=1u ng=1         ; 65 uA, sets the cascode current through the loop
 xfmid fmid pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1
 
 * class-ab output, quasi-floating gate on the pull-down

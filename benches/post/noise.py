@@ -28,18 +28,27 @@ def main():
     # integrated contributions, as ngspice prints them in the noise2 plot
     totals = {}
     for line in (folder / "contributions.txt").read_text().splitlines():
-        match = re.match(r"\s*onoise_total_(\S+)\s*=\s*(\S+)", line)
+        match = re.match(r"\s*onoise_total_(.+?)\s*=\s*(\S+)\s*$", line)
         if match:
             totals[match.group(1)] = float(match.group(2))
 
-    # a device's parts (thermal, 1/f) repeat under its own name with a suffix
-    contributions = [(value, name) for name, value in totals.items()
+    # A device's parts (thermal, 1/f, gate current) repeat under its own name with
+    # a suffix. The device's own total is wrong for OSDI devices in ngspice 45,
+    # so a device with parts is ranked on the root sum of its parts' squares.
+    parts = {}
+    for name, value in totals.items():
+        owner = next((other for other in totals
+                      if name.startswith(other + "_") and other != name), None)
+        if owner is not None:
+            parts[owner] = parts.get(owner, 0.0) + value * value
+    contributions = [((parts[name] ** 0.5 if name in parts else value), name)
+                     for name, value in totals.items()
                      if not any(name.startswith(other + "_") for other in totals)]
     if not contributions:
         raise SystemExit("noise: no contributions in contributions.txt")
     contributions.sort(reverse=True)
     for value, name in contributions[:SHOWN]:
-        print(f"contribution {name}: {value / gain / noise.ELECTRON:.1f} e")
+        print(f"contribution {name}: {value / gain / noise.ELECTRON:.1f} e rms")
 
     print(f"gain_mv_fc = {pulse.amplitude * 1e3 / (CHARGE * 1e15):.6g}")
     print(f"noise_rms_uv = {1e6 * rms:.6g}")
