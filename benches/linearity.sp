@@ -46,7 +46,8 @@ while step < 9
   alterparam qvolts = $&qv
   reset
   tran 2n 5u 0 10n
-  wrdata step$&step.txt v(out)
+  set tag = "$&step"
+  wrdata step{$tag}.txt v(out)
   let step = step + 1
 end
 .endc

@@ -41,8 +41,11 @@ let ivdda_ua = -i_vdda * 1e6
 let ivddd_ua = -i_vddd * 1e6
 echo "ivdda_ua = $&ivdda_ua"
 echo "ivddd_ua = $&ivddd_ua"
-* the input device's gate oxide sees vdda minus v(in): report how far in sits outside the supplies
-let in_below_vssa_mv = abs(in_min) * 1e3 * (in_min < 0)
+* the input device's gate oxide sees vdda minus v(in), so report how far in sits below vssa
+let in_below_vssa_mv = 0
+if in_min < 0
+  let in_below_vssa_mv = -in_min * 1e3
+end
 echo "in_below_vssa_mv = $&in_below_vssa_mv"
 let vref1_mv = abs(vref1_max) * 1e3
 echo "vref1_mv = $&vref1_mv"
