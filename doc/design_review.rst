@@ -45,7 +45,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - 7
      - A reference taken from a second wake-up cancels the wake-up errors it should show.
      - high
-     - Kit gates assert precharge and fast reset and clear ready from ``pd`` and ``rst_n``. The settled reference comes from a run that starts at the active operating point (see case 12).
+     - Kit gates assert precharge and fast reset and clear ready from ``pd`` and ``rst_n``. The settled reference also comes from a run that starts at the active operating point (case 11).
      - ``channel`` wake rows
    * - 8
      - Long low-threshold devices at 85 C leak microamps with their gates at the rail.
@@ -70,10 +70,10 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - 12
      - An idle channel lets ``in`` fall to a junction clamp below vssa while the input device's source stays at vdda, so its gate oxide sees more than the supply.
      - high
-     - ``vref1`` is clamped to vssa while ``pd`` is asserted, and the closed precharge switch holds ``in`` to it.
+     - ``vrep`` is clamped to vssa while ``pd`` is asserted. The closed filter bypass and the closed precharge switch hold ``vref1`` and ``in`` to it, so ``in`` stays within the supplies.
      - ``standby`` in_below_vssa_mv
    * - 13
      - At ss_cold the reset PMOS and its replicas reach weak inversion, and the replicas, whose lower end moves with the pulse, shunt charge at large signals.
      - high
-     - Wells of Rf and of every replica tied to the CSA output.
-     - ``linearity`` at every corner
+     - Wells of Rf and of every replica tied to the CSA output, and ``vg_rst`` held at vssa for the largest gate drive. The input device is sized so that ``in`` stays near 0.49 V at ss_cold, and Rf is a long device in strong inversion at tt.
+     - ``linearity`` at every corner, ``csa`` in_v and rf_mohm
