@@ -12,9 +12,10 @@ xdut vdda 0 vddd 0 in out ibias pd clk rst_n trim4 trim3 trim2 trim1 trim0 ready
 iref vext ibias 10u
 cdet in 0 10p
 
-* leakage as a reverse-biased junction, so that it carries its shot noise 2qI
+* Leakage as a reverse-biased junction, so that it carries its shot noise 2qI.
+* The junction is held at 27 C, so it draws exactly 1 nA at every corner.
 vleak anode 0 -1
-dleak anode in dshot
+dleak anode in dshot temp=27
 .model dshot d(is=1n n=1 rs=0 cjo=0)
 
 * 100 fc at 1 us for the gain, ac source for .noise
