@@ -15,7 +15,10 @@ crest-shaper is one readout channel for n-in-p silicon strips, a hard macro on t
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is extracted yet) and was printed by the run named in the table's first line. Rows that are unmet stand in signoff/pending with their reasons.
+
+<!-- results begin -->
+<!-- results end -->
 
 ## Commands
 
