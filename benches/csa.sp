@@ -61,14 +61,23 @@ set num_threads=1
 op
 let in_v = v(in)
 let out_base = v(out)
-let rf = (v(out) - v(in))/1n/1e6
 let vref1_off = (v(vref1) - v(in))*1e3
 set in_v = $&in_v
-set rf = $&rf
 set vref1_off = $&vref1_off
 set out_base = $&out_base
+let drop_base = v(out) - v(in)
+set drop_base = $&drop_base
+
+* Rf from a 1 nA step of the leakage, because the gate current of the input
+* device also flows through Rf and shifts the static drop
+alter ileak dc=2n
+op
+let rf = (v(out) - v(in) - $drop_base)/1n/1e6
+set rf = $&rf
+alter ileak dc=1n
 ac dec 20 10 10g
 let gain = v(out)/v(in)
+set gain_plot = $curplot
 let cf_omega = imag(1/v(cf_ref))
 meas ac cf_admittance find cf_omega at=100k
 let cf_pf = cf_admittance/(2*pi*100k)*1e12
@@ -76,13 +85,13 @@ set cf_pf = $&cf_pf
 alter iprobein acmag=0
 alter iprobeout acmag=1
 ac dec 20 10 10g
-let loop = -ac1.gain*v(in)/v(out)
+let loop = -{$gain_plot}.gain*v(in)/v(out)
 let loopmag = mag(loop)
 let loopphase = 180/pi*cph(loop)
 meas ac crossing when loopmag=1 fall=1
 meas ac crossphase find loopphase at=crossing
 let pm = 180 + crossphase
-let a0_base = db(mag(ac1.gain[0]))
+let a0_base = db(mag({$gain_plot}.gain[0]))
 set pm = $&pm
 set a0_base = $&a0_base
 
