@@ -13,7 +13,7 @@ xcut_amp2  ib_amp2 pdb sa2 vssa sg13_lv_nmos w=2u l=0.13u
 
 * vref1 replica of the csa input device
 xrep_cut  srep pd vdda vdda sg13_lv_pmos w=20u l=0.13u     ; under 1 mv drop at 10 ua
-xrep      vrep vrep srep vdda sg13_lv_pmos w=2.5u l=0.2u       ; csa input device at 1/80 of its width and current
+xrep      vrep vrep srep vdda sg13_lv_pmos w=4.875u l=0.6u     ; csa input device at 1/80 of its width and current
 xsink_rep drep ibias vssa vssa sg13_lv_nmos w=4u l=2u
 xcut_rep  vrep pdb drep vssa sg13_lv_nmos w=2u l=0.13u
 

@@ -8,19 +8,20 @@ xbn1 vbn vbn fb1 vssa sg13_lv_nmos w=1.2u l=2u ng=1         ; sink reference, sa
 xfb1 fb1 pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * The sink mirrors the reference about 85 times, so its gate is filtered to keep the
-* reference chain's noise out of the fold node. Bypassed during precharge.
+* reference chain's noise out of the fold node. The bypass is held through the
+* fast reset, since the filter cap charges from the 10 uA diode.
 xvbn_filt vbn vssa vbn_f vbn_f sg13_lv_pmos w=0.15u l=40u ng=1     ; about 15 Mohm, corner under 1 kHz
 xvbn_c1 vbn_f vssa cap_cmim w=70u l=70u                          ; 7.4 pF
 xvbn_c2 vbn_f vssa cap_cmim w=70u l=70u
-xvbn_byp_n vbn pre vbn_f vssa sg13_lv_nmos w=1u l=0.13u ng=1
-xvbn_byp_p vbn preb vbn_f vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xvbn_byp_n vbn frst vbn_f vssa sg13_lv_nmos w=1u l=0.13u ng=1
+xvbn_byp_p vbn frstb vbn_f vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xbp2 vcn ibp vdda vdda sg13_lv_pmos w=2u l=1u ng=1
 xbn2 vcn vcn fb2 vssa sg13_lv_nmos w=0.7u l=4u ng=1          ; long, so vcn sits a vdsat above the sink's need
 xfb2 fb2 pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xvcn_filt vcn vssa vcn_f vcn_f sg13_lv_pmos w=0.15u l=40u ng=1     ; the cascode gate moves the fold node, filtered like vbn
 xvcn_c vcn_f vssa cap_cmim w=70u l=70u
-xvcn_byp_n vcn pre vcn_f vssa sg13_lv_nmos w=1u l=0.13u ng=1
-xvcn_byp_p vcn preb vcn_f vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xvcn_byp_n vcn frst vcn_f vssa sg13_lv_nmos w=1u l=0.13u ng=1
+xvcn_byp_p vcn frstb vcn_f vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xbp3 vbq ibp vdda vdda sg13_lv_pmos w=1u l=1u ng=1
 xbn3 vbq vbq fb3 vssa sg13_lv_nmos w=0.4u l=0.5u ng=1        ; quiescent gate level of the pull-down
 xfb3 fb3 pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -41,7 +42,7 @@ xpush out qfg fout vssa sg13_lv_nmos w=3u l=0.5u ng=1
 xfout fout pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1
 xbattery mid qfg cap_cmim w=10u l=10u                        ; 150 fF, ten times the pull-down gate
 xcutoff qfg vcn vbq vssa sg13_lv_nmos w=0.15u l=10u ng=1     ; gate below source, leakage-only resistor
-xqfgpre qfg pre vbq vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+xqfgpre qfg frst vbq vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * miller compensation
 xcc mid cz cap_cmim w=60u l=60u                              ; 5.4 pF
