@@ -48,9 +48,13 @@ xqfgpre qfg frst vbq vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xcc mid cz cap_cmim w=60u l=60u                              ; 5.4 pF
 xrz cz out vssa rppd w=0.5u l=4u b=0                       ; zero near the output pole
 
-* power-down pull-ups
+* power-down pull-ups and clamps
 xpuload load pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xpumid mid pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+xpuibp ibp pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+xpdvbn vbn pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpdvcn vcn pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpdvbq vbq pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * feedback
 * Rf is drawn as four series sections, and so is every Rpz copy. A single
