@@ -56,45 +56,28 @@ xrpz csa pz 0 rppd w=0.5u l=1958u b=0
 xdut vdda 0 pz out vref1 vref1 vbl ib1 ib2 pd pdb pre preb shaper
 cload out 0 2p
 
-
-* loop probes: copies of both biquads with the loop broken at each amplifier output
+* Loop probes: the same biquad cells with the amplifier output opened to the
+* network by a voltage and a current injection. The first loop sees the real
+* second biquad as its load, the second loop its real output filter.
 vprel prel 0 0
 vprebl prebl 0 {vddd}
 ibias_loop1 pb1 0 10u
 ibias_loop2 pb2 0 10u
+ibias_loop3 pb3 0 10u
 vg1 g1ac 0 {vref1v}
-vg2 g2ac 0 {(0.35+2.343*vref1v)/3.343}
+vg2 g2ac 0 {(vblv+2*vref1v)/3}
 
-xla1 vdda 0 g1ac lb1 lo1 pb1 0 vddd prel prebl shaper_amp
+xlcd lpz g1ac cap_cmim w=115.5u l=115.5u
+xloop1 vdda 0 lpz ln1 lo1 g1ac pb1 0 vddd prel prebl shaper_biquad1
 vloop1 lo1 ln1 dc 0 ac 0
 iloop1 0 ln1 dc 0 ac 0
-xlrd la1 lpz 0 rppd w=1u l=50.35u b=0
-xlcd lpz g1ac cap_cmim w=115.5u l=115.5u
-xlr2 la1 ln1 0 rppd w=1u l=100.7u b=0
-xlr3 la1 lb1 0 rppd w=1u l=29.35u b=0
-xlc1a la1 0 cap_cmim w=66.2u l=66.2u
-xlc1b la1 0 cap_cmim w=66.2u l=66.2u
-xlc2 ln1 lb1 cap_cmim w=44.3u l=44.3u
-xlload1a ln1 0 cap_cmim w=80u l=80u
-xlload1b ln1 0 cap_cmim w=80u l=80u
-xlr4 ln1 la2x 0 rppd w=0.5u l=57.8u b=0
-xlr5x la2x g2ac 0 rppd w=0.5u l=135.5u b=0
-xlr6x la2x g2ac 0 rppd w=0.5u l=130.2u b=0
-xlc3x la2x 0 cap_cmim w=57.7u l=57.7u
-clw1 ln1 0 30f
+xload2 vdda 0 ln1 lo3 lo3 lout3 g2ac pb3 0 vddd prel prebl shaper_biquad2
+clout3 lout3 0 2p
 
-xla2 vdda 0 g2ac lb2 lo2 pb2 0 vddd prel prebl shaper_amp
-+ ntail=4 nboost=1.4 wp=40u ngp=4 wd=1u b=5 m=2 wo=5u wbat=12u
+xloop2 vdda 0 g1ac ln2 lo2 lout2 g2ac pb2 0 vddd prel prebl shaper_biquad2
 vloop2 lo2 ln2 dc 0 ac 0
 iloop2 0 ln2 dc 0 ac 0
-xlr4b g1ac la2 0 rppd w=0.5u l=57.8u b=0
-xlr5 la2 ln2 0 rppd w=0.5u l=135.5u b=0
-xlr6 la2 lb2 0 rppd w=0.5u l=130.2u b=0
-xlc3 la2 0 cap_cmim w=57.7u l=57.7u
-xlc4 ln2 lb2 cap_cmim w=18.26u l=18.26u
-clw2 ln2 0 40f
-clload2 ln2 0 2p
-xlload2 ln2 0 cap_cmim w=57.7u l=57.7u
+clout2 lout2 0 2p
 
 .control
 set num_threads=1

@@ -1,55 +1,73 @@
-shaper_amp first instance, open loop into the first biquad network and the second stage input
-.param vref={0.66+1.667*(vdd-1.2)}
+shaper_amp, both instances open loop into their real loads
+.include $ROOT/spice/shaper.spice
+.param vref1v={0.66+1.667*(vdd-1.2)} vref2v={(0.35+2*vref1v)/3}
 
-vdda vdda 0 {vdd}
-iref ibp 0 10u
+vdd1 vdd1 0 {vdd}
+vdd2 vdd2 0 {vdd}
 vpd pd 0 0
 vpdb pdb 0 {vddd}
 vpre pre 0 0
 vpreb preb 0 {vddd}
-vin inp 0 dc {vref} ac 1
-xamp vdda 0 inp inn out ibp pd pdb pre preb shaper_amp
+vg1 g1 0 {vref1v}
+vg2 g2 0 {vref2v}
 
-* dc loop, open above a few nHz
-rdc out inn 1meg
-cdc inn 0 1
+* first amplifier into the first network and the second network input
+iref1 ibp1 0 10u
+vin1 inp1 0 dc {vref1v} ac 1
+xamp1 vdd1 0 inp1 inn1 v1 ibp1 pd pdb pre preb shaper_amp_first
+rdc1 v1 inn1 1meg
+cdc1 inn1 0 1
+xcd pz g1 cap_cmim w=115.5u l=115.5u
+xnet1 pz v1 g1 0 shaper_net1
+xnet2l v1 g2 g2 outl 0 shaper_net2
+cloadl outl 0 2p
 
-* first biquad network, its virtual ground held at vref
-vvg vg 0 {vref}
-xr2 out a 0 rppd w=1u l=100.7u b=0
-xr3 a vg 0 rppd w=1u l=29.35u b=0
-xrd a pz 0 rppd w=1u l=50.35u b=0
-xcd pz vg cap_cmim w=115.5u l=115.5u
-xc1a a 0 cap_cmim w=66.2u l=66.2u
-xc1b a 0 cap_cmim w=66.2u l=66.2u
-xc2 out vg cap_cmim w=44.3u l=44.3u
-xload1a out 0 cap_cmim w=80u l=80u
-xload1b out 0 cap_cmim w=80u l=80u
-
-* second stage input
-xr4 out a2 0 rppd w=0.5u l=57.8u b=0
-xr5 a2 vg 0 rppd w=0.5u l=135.5u b=0
-xr6 a2 vg 0 rppd w=0.5u l=130.2u b=0
-xc3 a2 0 cap_cmim w=57.7u l=57.7u
-cw out 0 30f
+* second amplifier into its network, output filter and the next stage
+iref2 ibp2 0 10u
+vin2 inp2 0 dc {vref2v} ac 0
+xamp2 vdd2 0 inp2 inn2 o2 ibp2 pd pdb pre preb shaper_amp_second
+rdc2 o2 inn2 1meg
+cdc2 inn2 0 1
+xnet2 g1 o2 g2 out 0 shaper_net2
+cload out 0 2p
 
 .control
 set num_threads=1
 op
-let idd_ua = -i(vdda)*1e6
-echo "idd_ua = $&idd_ua"
+let first_idd_ua = -i(vdd1)*1e6
+let second_idd_ua = -i(vdd2)*1e6
+echo "first_idd_ua = $&first_idd_ua"
+echo "second_idd_ua = $&second_idd_ua"
 
-ac dec 20 1 1g
-let gain_db = db(v(out))
-meas ac a0_db find gain_db at=100
-meas ac unity_hz when gain_db=0
-let gbw_mhz = unity_hz/1e6
-echo "gbw_mhz = $&gbw_mhz"
+* gain and unity-gain frequency, one amplifier driven at a time
+ac dec 20 1 2g
+let first_db = db(v(v1))
+let first_ph = 180/pi*cph(v(v1))
+meas ac first_a0_db find first_db at=100
+meas ac first_unity_hz when first_db=0
+meas ac first_unity_ph find first_ph when first_db=0
+alter vin1 acmag=0
+alter vin2 acmag=1
+ac dec 20 1 2g
+let second_db = db(v(o2))
+let second_ph = 180/pi*cph(v(o2))
+meas ac second_a0_db find second_db at=100
+meas ac second_unity_hz when second_db=0
+meas ac second_unity_ph find second_ph when second_db=0
+let first_gbw_mhz = ac1.first_unity_hz/1e6
+let second_gbw_mhz = second_unity_hz/1e6
+echo "first_gbw_mhz = $&first_gbw_mhz"
+echo "second_gbw_mhz = $&second_gbw_mhz"
 
 * input noise density at 1 MHz, inside the shaper passband
-noise v(out) vin lin 2 1meg 1.001meg
-setplot noise1
-let noise_nv = inoise_spectrum[0]*1e9
-echo "noise_nv = $&noise_nv"
+noise v(v1) vin1 lin 2 1meg 1.001meg
+setplot previous
+let first_noise_nv = inoise_spectrum[0]*1e9
+echo "first_noise_nv = $&first_noise_nv"
+setplot const
+noise v(o2) vin2 lin 2 1meg 1.001meg
+setplot previous
+let second_noise_nv = inoise_spectrum[0]*1e9
+echo "second_noise_nv = $&second_noise_nv"
 .endc
 .end

@@ -18,7 +18,7 @@ xsink_rep drep ibias vssa vssa sg13_lv_nmos w=4u l=2u
 xcut_rep  vrep pdb drep vssa sg13_lv_nmos w=2u l=0.13u
 
 * vref1 filter, bypassed during precharge
-xfilt     vref1 vssa vrep vref1 sg13_lv_pmos w=0.15u l=100u  ; about 20 mohm in triode, body at the output side
+xfilt     vrep vdda vref1 vssa sg13_lv_nmos w=0.15u l=20u   ; about 1.5 Mohm, vref2 tracks vref1 above its own corner
 xbyp_n    vrep pre vref1 vssa sg13_lv_nmos w=0.5u l=0.13u
 xbyp_p    vrep preb vref1 vdda sg13_lv_pmos w=0.5u l=0.13u
 xcfilt1   vref1 vdda cap_cmim w=40u l=40u                   ; 2.4 pf, referred to vdda as the csa input is

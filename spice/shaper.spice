@@ -1,35 +1,78 @@
 .subckt shaper vdda vssa pz out vref1 vrep vbl ib_amp1 ib_amp2 pd pdb pre preb
 
-* first biquad, rd also sets the cr pole with cd
-xrd        pz a1 vssa rppd w=1u l=50.35u b=0
-xr2        a1 v1 vssa rppd w=1u l=100.7u b=0
-xr3        a1 b1 vssa rppd w=1u l=29.35u b=0
-xc1a       a1 vssa cap_cmim w=66.2u l=66.2u
-xc1b       a1 vssa cap_cmim w=66.2u l=66.2u
-xc2        v1 b1 cap_cmim w=44.3u l=44.3u
-xamp1      vdda vssa vref1 b1 v1 ib_amp1 pd pdb pre preb shaper_amp
-xload1a    v1 vssa cap_cmim w=80u l=80u
-xload1b    v1 vssa cap_cmim w=80u l=80u
+xbiquad1   vdda vssa pz v1 v1 vref1 ib_amp1 pd pdb pre preb shaper_biquad1
 
-* vref2 divider and filter
-xdiv_top   vrep vdiv vssa rppd w=0.5u l=235u b=0
-xdiv_bot   vdiv vbl vssa rppd w=0.5u l=549u b=0
-xfilt      vdiv vdda vref2 vssa sg13_lv_nmos w=0.15u l=50u
-xfilt_byp_n vdiv pre vref2 vssa sg13_lv_nmos w=0.5u l=0.13u
-xfilt_byp_p vdiv preb vref2 vdda sg13_lv_pmos w=0.5u l=0.13u
-xfilt_c    vref2 vssa cap_cmim w=57.7u l=57.7u
+* vref2 divider from the replica node
+xdiv_top   vrep vdiv vssa rppd w=0.5u l=388.2u b=0
+xdiv_bot1  vdiv vdiv_m vssa rppd w=0.5u l=388.2u b=0
+xdiv_bot2  vdiv_m vbl vssa rppd w=0.5u l=388.2u b=0
 
-* second biquad
-xr4        v1 a2 vssa rppd w=0.5u l=58.44u b=0
-xr5        a2 out vssa rppd w=0.5u l=155.76u b=0
-xr6        a2 b2 vssa rppd w=0.5u l=113.26u b=0
-xc3        a2 vssa cap_cmim w=57.7u l=57.7u
-xc4        out b2 cap_cmim w=18.26u l=18.26u
-xload2     out vssa cap_cmim w=57.7u l=57.7u
-xamp2      vdda vssa vref2 b2 out ib_amp2 pd pdb pre preb shaper_amp
-+ ntail=4 nboost=1.4 wp=40u ngp=4 wd=1u b=5 m=2 wo=5u wbat=12u
+* The capacitive divider makes vref2 follow vref1 with the ratio K2/(1+K2)
+* above a few hundred hertz, so the vref1 filter noise cancels at out. The dc
+* path stays low enough that the amp2 gate current moves vref2 by well under 1 mV.
+xref2_r    vdiv vdda vref2 vssa sg13_lv_nmos w=0.15u l=80u
+xref2_byp_n vdiv pre vref2 vssa sg13_lv_nmos w=0.5u l=0.13u
+xref2_byp_p vdiv preb vref2 vdda sg13_lv_pmos w=0.5u l=0.13u
+xref2_top1 vref1 vref2 cap_cmim w=94.28u l=94.28u
+xref2_top2 vref1 vref2 cap_cmim w=94.28u l=94.28u
+xref2_top3 vref1 vref2 cap_cmim w=94.28u l=94.28u
+xref2_bot1 vref2 vssa cap_cmim w=81.65u l=81.65u
+xref2_bot2 vref2 vssa cap_cmim w=81.65u l=81.65u
+
+xbiquad2   vdda vssa v1 o2 o2 out vref2 ib_amp2 pd pdb pre preb shaper_biquad2
 
 * estimated wire loads
 cw_v1      v1 vssa 30f
 cw_vref2   vref2 vssa 20f
+.ends
+
+* Each biquad brings its amplifier output out on drive, which the shaper ties to
+* the network node. The shaper bench opens that link for its loop probes, and
+* the amplifier bench drives the networks alone.
+
+.subckt shaper_biquad1 vdda vssa pz v1 drive vref1 ib pd pdb pre preb
+xamp1      vdda vssa vref1 b1 drive ib pd pdb pre preb shaper_amp_first
+xnet1      pz v1 b1 vssa shaper_net1
+.ends
+
+.subckt shaper_biquad2 vdda vssa v1 o2 drive out vref2 ib pd pdb pre preb
+xamp2      vdda vssa vref2 b2 drive ib pd pdb pre preb shaper_amp_second
+xnet2      v1 o2 b2 out vssa shaper_net2
+.ends
+
+* amplifier sizes, shared with the amplifier bench
+.subckt shaper_amp_first vdda vssa inp inn out ibp pd pdb pre preb
+xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
++ ntail=16 nbleed=6 lbleed=4u wp=800u lp=0.5u ngp=80 wd=4u ld=1u b=6 wo=24u lo=1u
+.ends
+
+.subckt shaper_amp_second vdda vssa inp inn out ibp pd pdb pre preb
+xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
++ ntail=8 nbleed=3 lbleed=4u wp=400u lp=0.5u ngp=40 wd=2u ld=1u b=5 wo=10u lo=1u wbat=20u
+.ends
+
+.subckt shaper_net1 pz v1 b1 vssa
+xrd        pz a1 vssa rppd w=1u l=24.39u b=0
+xr2        a1 v1 vssa rppd w=1u l=165.84u b=0
+xr3        a1 b1 vssa rppd w=2u l=3.88u b=0
+xc1        a1 vssa cap_cmim w=38.4u l=38.4u
+xc2        v1 b1 cap_cmim w=33.47u l=33.47u
+xload1a    v1 vssa cap_cmim w=80u l=80u
+xload1b    v1 vssa cap_cmim w=80u l=80u
+.ends
+
+.subckt shaper_net2 v1 o2 b2 out vssa
+xr4        v1 a2 vssa rppd w=1u l=47.55u b=0
+xr5a       a2 a2_m vssa rppd w=1u l=47.55u b=0
+xr5b       a2_m o2 vssa rppd w=1u l=47.55u b=0
+xr6        a2 b2 vssa rppd w=1u l=39.4u b=0
+xc3a       a2 vssa cap_cmim w=87.86u l=87.86u
+xc3b       a2 vssa cap_cmim w=87.86u l=87.86u
+xc4        o2 b2 cap_cmim w=63.33u l=63.33u
+cw_o2      o2 vssa 20f
+
+* output filter, keeps the amp2 noise above the pulse band off out
+xpost_r    o2 out vssa rppd w=2u l=7.76u b=0
+xpost_c1   out vssa cap_cmim w=100u l=100u
+xpost_c2   out vssa cap_cmim w=100u l=100u
 .ends

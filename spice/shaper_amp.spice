@@ -1,12 +1,13 @@
 .subckt shaper_amp vdda vssa inp inn out ibp pd pdb pre preb
-+ ntail=20 nboost=7 wp=200u lp=0.3u ngp=20 wd=3u ld=0.5u b=5 m=2 wo=16u lo=0.5u wbat=18u wcut=2u
++ ntail=16 nbleed=6 lbleed=4u wp=400u lp=0.3u ngp=40 wd=4u ld=0.5u fold=1 b=6 wo=24u lo=0.3u
++ wcut=4u wbat=40u
 
 * bias from ibp
 xbias_cut  sbias pd vdda vdda sg13_lv_pmos w=2u l=0.13u
 xbias      ibp ibp sbias vdda sg13_lv_pmos w=8u l=0.5u ng=2
 xnbias_cut snb pd vdda vdda sg13_lv_pmos w=2u l=0.13u
 xnbias_src nbias ibp snb vdda sg13_lv_pmos w=8u l=0.5u ng=2
-xnbias     nbias nbias vssa vssa sg13_lv_nmos w=1u l=1u
+xnbias     nbias nbias vssa vssa sg13_lv_nmos w=1u l={lbleed}
 
 * bias filters, bypassed during precharge
 xnfilt     nbias vdda nbias_f vssa sg13_lv_nmos w=0.15u l=20u
@@ -20,30 +21,34 @@ xpfilt_c   pbias_f vdda cap_cmim w=50u l=50u
 xtail_cut  stail pd vdda vdda sg13_lv_pmos w={ntail*2u} l=0.13u ng={ntail}
 xtail      tail pbias_f stail vdda sg13_lv_pmos w={ntail*8u} l=0.5u ng={2*ntail}
 xin_n      left inn tail tail sg13_lv_pmos w={wp} l={lp} ng={ngp}
-xin_p      x inp tail tail sg13_lv_pmos w={wp} l={lp} ng={ngp}
+xin_p      right inp tail tail sg13_lv_pmos w={wp} l={lp} ng={ngp}
 
-* gain-boosted mirror loads
+* mirror loads, bleed sources take most of the pair current
 xload_l    left left vssa vssa sg13_lv_nmos w={wd} l={ld}
-xload_r    x x vssa vssa sg13_lv_nmos w={wd} l={ld}
-xboost_l   left nbias_f vssa vssa sg13_lv_nmos w={nboost*1u} l=1u ng={max(1,floor(nboost/2))}
-xboost_r   x nbias_f vssa vssa sg13_lv_nmos w={nboost*1u} l=1u ng={max(1,floor(nboost/2))}
+xload_r    right right vssa vssa sg13_lv_nmos w={wd} l={ld}
+xbleed_l   left nbias_f vssa vssa sg13_lv_nmos w={nbleed*1u} l={lbleed} ng={nbleed}
+xbleed_r   right nbias_f vssa vssa sg13_lv_nmos w={nbleed*1u} l={lbleed} ng={nbleed}
 
-* fold to the pmos side
-xfold      xp left vssa vssa sg13_lv_nmos w={b/m*wd} l={ld} ng={max(1,floor(b/m*wd/4u))}
-xfold_cut  sfold pd vdda vdda sg13_lv_pmos w={wo/m/4} l=0.13u
-xfold_p    xp xp sfold vdda sg13_lv_pmos w={wo/m} l={lo} ng={max(1,floor(wo/m/4u))}
+* left half folded to the pmos side
+xfold      fp left vssa vssa sg13_lv_nmos w={fold*wd} l={ld} ng={fold}
+xfold_cut  sfold pd vdda vdda sg13_lv_pmos w={wo*fold/b} l=0.13u
+xfold_p    fp fp sfold vdda sg13_lv_pmos w={wo*fold/b} l={lo}
 
-* class-ab output
-xout_cut   sout pd vdda vdda sg13_lv_pmos w={wo/4} l=0.13u ng={max(1,floor(wo/16u))}
-xout_p     out xp sout vdda sg13_lv_pmos w={wo} l={lo} ng={max(1,floor(wo/4u))}
-xout_n     out y vssa vssa sg13_lv_nmos w={b*wd} l={ld} ng={max(1,floor(b*wd/4u))}
+* class-a output, both halves mirrored with ratio b
+xout_cut   sout pd vdda vdda sg13_lv_pmos w={wo} l=0.13u ng={max(1,floor(wo/4u))}
+xout_p     out fp sout vdda sg13_lv_pmos w={wo} l={lo} ng={max(1,floor(wo/4u))}
+xout_n     out right vssa vssa sg13_lv_nmos w={b*wd} l={ld} ng={b}
 
-* quasi-floating gate
-xbattery   xp y cap_cmim w={wbat} l={wbat}
-xcutoff    y x x vssa sg13_lv_nmos w={wcut} l=0.13u
-xprecharge y pre x vssa sg13_lv_nmos w=0.3u l=0.13u
-xdummy     y preb y vssa sg13_lv_nmos w=0.15u l=0.13u
+* class-ab helpers on quasi-floating gates
+xhelp_n    out gn vssa vssa sg13_lv_nmos w={wd/10} l={ld}
+xbat_n     fp gn cap_cmim w={wbat} l={wbat}
+xcut_n     gn right right vssa sg13_lv_nmos w={wcut} l=0.13u
+xpre_n     gn pre right vssa sg13_lv_nmos w=0.3u l=0.13u
+xhelp_p    out gp sout vdda sg13_lv_pmos w={wo/b/10} l={lo}
+xbat_p     right gp cap_cmim w={wbat} l={wbat}
+xcut_p     gp fp fp vdda sg13_lv_pmos w={wcut} l=0.13u
+xpre_p     gp preb fp vdda sg13_lv_pmos w=0.3u l=0.13u
 
 * power-down clamp
-xclamp     xp pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xclamp     fp pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 .ends
