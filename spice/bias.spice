@@ -26,14 +26,16 @@ xcfilt2   vref1 vdda cap_cmim w=40u l=40u
 * the clamp sits on vrep, because its leakage at 85 c across the filter would offset vref1
 xclamp    vrep pd vssa vssa sg13_lv_nmos w=0.5u l=0.5u      ; holds vref1 and in near vssa in power-down
 
-* baseline reference, 10 ua into rppd
-xbl_diode pbl pbl vdda vdda sg13_lv_pmos w=4u l=1u
-xsink_bl  dbl ibias vssa vssa sg13_lv_nmos w=4u l=2u
-xcut_bl   pbl pdb dbl vssa sg13_lv_nmos w=2u l=0.13u
-xoff_bl   pbl pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u     ; mirror gate to vdda in power-down
-xsrc_bl   sbl pbl vdda vdda sg13_lv_pmos w=4u l=1u
-xcut_bl2  vbl pd sbl vdda sg13_lv_pmos w=4u l=0.13u
-xrbl      vbl vssa vssa rppd w=1u l=134u b=0                 ; 35 kohm for 0.35 v
+* baseline reference
+* vbl reaches out at unity gain through the vref2 divider, so it is taken from a
+* resistive divider on vdda, which adds no flicker noise, and held by a capacitor.
+xcut_bl   sbl pd vdda vdda sg13_lv_pmos w=2u l=0.13u
+xrbl_top  sbl vbl vssa rppd w=1u l=330u b=0                  ; 85 kohm
+xrbl      vbl vssa vssa rppd w=1u l=134u b=0                 ; 35 kohm for 0.35 v at 1.2 v
+xcbl1     vbl vssa cap_cmim w=81.65u l=81.65u
+xcbl2     vbl vssa cap_cmim w=81.65u l=81.65u
+xcbl3     vbl vssa cap_cmim w=81.65u l=81.65u
+xcbl4     vbl vssa cap_cmim w=81.65u l=81.65u
 
 * reset gate bias
 xrst      vg_rst vdda vssa vssa sg13_lv_nmos w=1u l=0.13u  ; vg_rst held at vssa

@@ -7,23 +7,30 @@ xdiv_top   vrep vdiv vssa rppd w=0.5u l=388.2u b=0
 xdiv_bot1  vdiv vdiv_m vssa rppd w=0.5u l=388.2u b=0
 xdiv_bot2  vdiv_m vbl vssa rppd w=0.5u l=388.2u b=0
 
-* The capacitive divider makes vref2 follow vref1 with the ratio K2/(1+K2)
-* above a few hundred hertz, so the vref1 filter noise cancels at out. The dc
-* path stays low enough that the amp2 gate current moves vref2 by well under 1 mV.
-xref2_r    vdiv vdda vref2 vssa sg13_lv_nmos w=0.15u l=80u
+* The capacitive divider on vref2c, from vref1 to vbl with the ratio K2/(1+K2),
+* follows both from the moment they rise, because power-down empties it, so the
+* vref1 filter noise cancels at out. The dc path only corrects leakage.
+xref2_r    vdiv vdda vref2c vssa sg13_lv_nmos w=0.15u l=15u     ; about 1 Mohm, keeps the amp2 gate current offset near 0.3 mV
+xref2_rst  vref2c pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+xref2_top1 vref1 vref2c cap_cmim w=94.28u l=94.28u
+xref2_top2 vref1 vref2c cap_cmim w=94.28u l=94.28u
+xref2_top3 vref1 vref2c cap_cmim w=94.28u l=94.28u
+xref2_bot1 vref2c vbl cap_cmim w=81.65u l=81.65u
+xref2_bot2 vref2c vbl cap_cmim w=81.65u l=81.65u
+
+* The amp2 input is held on vdiv while precharge is asserted and only then joined
+* to the divider. Its gate charge changes by about 0.2 pC as the amplifier turns
+* on, which would otherwise stay on the divider as a 3 mV error.
 xref2_byp_n vdiv pre vref2 vssa sg13_lv_nmos w=0.5u l=0.13u
 xref2_byp_p vdiv preb vref2 vdda sg13_lv_pmos w=0.5u l=0.13u
-xref2_top1 vref1 vref2 cap_cmim w=94.28u l=94.28u
-xref2_top2 vref1 vref2 cap_cmim w=94.28u l=94.28u
-xref2_top3 vref1 vref2 cap_cmim w=94.28u l=94.28u
-xref2_bot1 vref2 vssa cap_cmim w=81.65u l=81.65u
-xref2_bot2 vref2 vssa cap_cmim w=81.65u l=81.65u
+xref2_join_n vref2c preb vref2 vssa sg13_lv_nmos w=16u l=0.13u ng=4   ; about 200 ohm, small beside the amp2 noise
+xref2_join_p vref2c pre vref2 vdda sg13_lv_pmos w=32u l=0.13u ng=8
 
 xbiquad2   vdda vssa v1 o2 o2 out vref2 ib_amp2 pd pdb pre preb shaper_biquad2
 
 * estimated wire loads
 cw_v1      v1 vssa 30f
-cw_vref2   vref2 vssa 20f
+cw_vref2   vref2c vssa 20f
 .ends
 
 * Each biquad brings its amplifier output out on drive, which the shaper ties to
@@ -43,12 +50,12 @@ xnet2      v1 o2 b2 out vssa shaper_net2
 * amplifier sizes, shared with the amplifier bench
 .subckt shaper_amp_first vdda vssa inp inn out ibp pd pdb pre preb
 xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
-+ ntail=16 nbleed=6 lbleed=4u wp=800u lp=0.5u ngp=80 wd=4u ld=1u b=6 wo=24u lo=1u
++ ntail=16 nbleed=6 lbleed=4u wp=800u lp=0.5u ngp=80 wd=4u ld=1u b=7 wo=28u lo=1u
 .ends
 
 .subckt shaper_amp_second vdda vssa inp inn out ibp pd pdb pre preb
 xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
-+ ntail=8 nbleed=3 lbleed=4u wp=400u lp=0.5u ngp=40 wd=2u ld=1u b=5 wo=10u lo=1u wbat=20u
++ ntail=8 nbleed=3 lbleed=4u wp=400u lp=0.5u ngp=40 wd=2u ld=2u b=6 wo=12u lo=1u wbat=20u
 .ends
 
 .subckt shaper_net1 pz v1 b1 vssa
@@ -57,8 +64,9 @@ xr2        a1 v1 vssa rppd w=1u l=165.84u b=0
 xr3        a1 b1 vssa rppd w=2u l=3.88u b=0
 xc1        a1 vssa cap_cmim w=38.4u l=38.4u
 xc2        v1 b1 cap_cmim w=33.47u l=33.47u
-xload1a    v1 vssa cap_cmim w=80u l=80u
-xload1b    v1 vssa cap_cmim w=80u l=80u
+xload1a    v1 vssa cap_cmim w=64u l=64u
+xload1b    v1 vssa cap_cmim w=64u l=64u
+xcb1       b1 vssa cap_cmim w=36.5u l=36.5u
 .ends
 
 .subckt shaper_net2 v1 o2 b2 out vssa
