@@ -50,20 +50,20 @@ xnet2      v1 o2 b2 out vssa shaper_net2
 * amplifier sizes, shared with the amplifier bench
 .subckt shaper_amp_first vdda vssa inp inn out ibp pd pdb pre preb
 xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
-+ ntail=16 nbleed=6 lbleed=4u wp=800u lp=0.5u ngp=80 wd=4u ld=1u b=7 wo=28u lo=1u
++ ntail=16 nbleed=6 lbleed=2u wp=800u lp=0.5u ngp=80 wd=4u ld=1u b=7 wo=28u lo=1u
 .ends
 
 .subckt shaper_amp_second vdda vssa inp inn out ibp pd pdb pre preb
 xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
-+ ntail=8 nbleed=3 lbleed=4u wp=400u lp=0.5u ngp=40 wd=2u ld=2u b=6 wo=12u lo=1u wbat=20u
++ ntail=9 nbleed=3 lbleed=2u wp=300u lp=0.5u ngp=30 wd=6u ld=0.7u b=4 wo=16u lo=0.7u wbat=20u
 .ends
 
 .subckt shaper_net1 pz v1 b1 vssa
-xrd        pz a1 vssa rppd w=1u l=24.39u b=0
-xr2        a1 v1 vssa rppd w=1u l=165.84u b=0
+xrd        pz a1 vssa rppd w=1u l=23.05u b=0
+xr2        a1 v1 vssa rppd w=1u l=160.9u b=0
 xr3        a1 b1 vssa rppd w=2u l=3.88u b=0
-xc1        a1 vssa cap_cmim w=38.4u l=38.4u
-xc2        v1 b1 cap_cmim w=33.47u l=33.47u
+xc1        a1 vssa cap_cmim w=37.33u l=37.33u
+xc2        v1 b1 cap_cmim w=32.54u l=32.54u
 xload1a    v1 vssa cap_cmim w=64u l=64u
 xload1b    v1 vssa cap_cmim w=64u l=64u
 xcb1       b1 vssa cap_cmim w=36.5u l=36.5u
@@ -74,13 +74,14 @@ xr4        v1 a2 vssa rppd w=1u l=47.55u b=0
 xr5a       a2 a2_m vssa rppd w=1u l=47.55u b=0
 xr5b       a2_m o2 vssa rppd w=1u l=47.55u b=0
 xr6        a2 b2 vssa rppd w=1u l=39.4u b=0
-xc3a       a2 vssa cap_cmim w=87.86u l=87.86u
-xc3b       a2 vssa cap_cmim w=87.86u l=87.86u
-xc4        o2 b2 cap_cmim w=63.33u l=63.33u
+xc3a       a2 vssa cap_cmim w=85.41u l=85.41u
+xc3b       a2 vssa cap_cmim w=85.41u l=85.41u
+xc4        o2 b2 cap_cmim w=61.56u l=61.56u
+xload2     o2 vssa cap_cmim w=63.25u l=63.25u
 cw_o2      o2 vssa 20f
 
 * output filter, keeps the amp2 noise above the pulse band off out
 xpost_r    o2 out vssa rppd w=2u l=7.76u b=0
-xpost_c1   out vssa cap_cmim w=100u l=100u
-xpost_c2   out vssa cap_cmim w=100u l=100u
+xpost_c1   out vssa cap_cmim w=97.2u l=97.2u
+xpost_c2   out vssa cap_cmim w=97.2u l=97.2u
 .ends
