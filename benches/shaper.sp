@@ -65,7 +65,7 @@ ibias_loop1 pb1 0 10u
 ibias_loop2 pb2 0 10u
 ibias_loop3 pb3 0 10u
 vg1 g1ac 0 {vref1v}
-vg2 g2ac 0 {(vblv+2*vref1v)/3}
+vg2 g2ac 0 {(vblv+3*vref1v)/4}
 
 xlcd lpz g1ac cap_cmim w=115.5u l=115.5u
 xloop1 vdda 0 lpz ln1 lo1 g1ac pb1 0 vddd prel prebl shaper_biquad1

@@ -1,6 +1,6 @@
 shaper_amp, both instances open loop into their real loads
 .include $ROOT/spice/shaper.spice
-.param vref1v={0.66+1.667*(vdd-1.2)} vref2v={(0.35+2*vref1v)/3}
+.param vref1v={0.66+1.667*(vdd-1.2)} vref2v={(0.35+3*vref1v)/4}
 
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}

@@ -4,19 +4,19 @@ xbiquad1   vdda vssa pz v1 v1 vref1 ib_amp1 pd pdb pre preb shaper_biquad1
 
 * vref2 divider from the replica node
 xdiv_top   vrep vdiv vssa rppd w=0.5u l=388.2u b=0
-xdiv_bot1  vdiv vdiv_m vssa rppd w=0.5u l=388.2u b=0
-xdiv_bot2  vdiv_m vbl vssa rppd w=0.5u l=388.2u b=0
+xdiv_bot1  vdiv vdiv_m1 vssa rppd w=0.5u l=388.2u b=0
+xdiv_bot2  vdiv_m1 vdiv_m2 vssa rppd w=0.5u l=388.2u b=0
+xdiv_bot3  vdiv_m2 vbl vssa rppd w=0.5u l=388.2u b=0
 
 * The capacitive divider on vref2c, from vref1 to vbl with the ratio K2/(1+K2),
 * follows both from the moment they rise, because power-down empties it, so the
 * vref1 filter noise cancels at out. The dc path only corrects leakage.
 xref2_r    vdiv vdda vref2c vssa sg13_lv_nmos w=0.15u l=15u     ; about 1 Mohm, keeps the amp2 gate current offset near 0.3 mV
 xref2_rst  vref2c pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u
-xref2_top1 vref1 vref2c cap_cmim w=94.28u l=94.28u
-xref2_top2 vref1 vref2c cap_cmim w=94.28u l=94.28u
-xref2_top3 vref1 vref2c cap_cmim w=94.28u l=94.28u
-xref2_bot1 vref2c vbl cap_cmim w=81.65u l=81.65u
-xref2_bot2 vref2c vbl cap_cmim w=81.65u l=81.65u
+xref2_top1 vref1 vref2c cap_cmim w=100u l=100u
+xref2_top2 vref1 vref2c cap_cmim w=100u l=100u
+xref2_top3 vref1 vref2c cap_cmim w=100u l=100u
+xref2_bot  vref2c vbl cap_cmim w=100u l=100u
 
 * The amp2 input is held on vdiv while precharge is asserted and only then joined
 * to the divider. Its gate charge changes by about 0.2 pC as the amplifier turns
@@ -60,22 +60,23 @@ xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
 
 .subckt shaper_net1 pz v1 b1 vssa
 xrd        pz a1 vssa rppd w=1u l=23.05u b=0
-xr2        a1 v1 vssa rppd w=1u l=160.9u b=0
-xr3        a1 b1 vssa rppd w=2u l=3.88u b=0
+xr2        a1 v1 vssa rppd w=1u l=107.26u b=0
+xr3        a1 b1 vssa rppd w=2u l=3.90u b=0
 xc1        a1 vssa cap_cmim w=37.33u l=37.33u
-xc2        v1 b1 cap_cmim w=32.54u l=32.54u
+xc2        v1 b1 cap_cmim w=39.73u l=39.73u
 xload1a    v1 vssa cap_cmim w=64u l=64u
 xload1b    v1 vssa cap_cmim w=64u l=64u
-xcb1       b1 vssa cap_cmim w=36.5u l=36.5u
+xcb1       b1 vssa cap_cmim w=57.7u l=57.7u
 .ends
 
 .subckt shaper_net2 v1 o2 b2 out vssa
-xr4        v1 a2 vssa rppd w=1u l=47.55u b=0
-xr5a       a2 a2_m vssa rppd w=1u l=47.55u b=0
-xr5b       a2_m o2 vssa rppd w=1u l=47.55u b=0
-xr6        a2 b2 vssa rppd w=1u l=39.4u b=0
-xc3a       a2 vssa cap_cmim w=85.41u l=85.41u
-xc3b       a2 vssa cap_cmim w=85.41u l=85.41u
+xr4        v1 a2 vssa rppd w=1u l=29.97u b=0
+xr5a       a2 a2_m1 vssa rppd w=1u l=29.97u b=0
+xr5b       a2_m1 a2_m2 vssa rppd w=1u l=29.97u b=0
+xr5c       a2_m2 o2 vssa rppd w=1u l=29.97u b=0
+xr6        a2 b2 vssa rppd w=1u l=30.86u b=0
+xc3a       a2 vssa cap_cmim w=99.26u l=99.26u
+xc3b       a2 vssa cap_cmim w=99.26u l=99.26u
 xc4        o2 b2 cap_cmim w=61.56u l=61.56u
 xload2     o2 vssa cap_cmim w=63.25u l=63.25u
 cw_o2      o2 vssa 20f
