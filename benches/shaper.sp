@@ -9,8 +9,8 @@ vref1 vr1 0 {vref1v}
 rref1 vr1 vref1 3k
 vbl vb 0 {vblv}
 rbl vb vbl 3k
-iamp1 ib1 0 10u
-iamp2 ib2 0 10u
+iamp1 ib1 0 5u
+iamp2 ib2 0 5u
 
 * control pins, precharge released at 2 us
 vpd pdsrc 0 0
@@ -61,9 +61,9 @@ cload out 0 2p
 * second biquad as its load, the second loop its real output filter.
 vprel prel 0 0
 vprebl prebl 0 {vddd}
-ibias_loop1 pb1 0 10u
-ibias_loop2 pb2 0 10u
-ibias_loop3 pb3 0 10u
+ibias_loop1 pb1 0 5u
+ibias_loop2 pb2 0 5u
+ibias_loop3 pb3 0 5u
 vg1 g1ac 0 {vref1v}
 vg2 g2ac 0 {(vblv+3*vref1v)/4}
 

@@ -12,7 +12,7 @@ vg1 g1 0 {vref1v}
 vg2 g2 0 {vref2v}
 
 * first amplifier into the first network and the second network input
-iref1 ibp1 0 10u
+iref1 ibp1 0 5u
 vin1 inp1 0 dc {vref1v} ac 1
 xamp1 vdd1 0 inp1 inn1 v1 ibp1 pd pdb pre preb shaper_amp_first
 rdc1 v1 inn1 1meg
@@ -23,7 +23,7 @@ xnet2l v1 g2 g2 outl 0 shaper_net2
 cloadl outl 0 2p
 
 * second amplifier into its network, output filter and the next stage
-iref2 ibp2 0 10u
+iref2 ibp2 0 5u
 vin2 inp2 0 dc {vref2v} ac 0
 xamp2 vdd2 0 inp2 inn2 o2 ibp2 pd pdb pre preb shaper_amp_second
 rdc2 o2 inn2 1meg

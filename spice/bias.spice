@@ -6,9 +6,9 @@ xref     ibias ibias vssa vssa sg13_lv_nmos w=4u l=2u      ; long for mirror mat
 * 10 ua sinks to the blocks
 xsink_csa  sc  ibias vssa vssa sg13_lv_nmos w=4u l=2u
 xcut_csa   ib_csa pdb sc vssa sg13_lv_nmos w=2u l=0.13u    ; power-down cut
-xsink_amp1 sa1 ibias vssa vssa sg13_lv_nmos w=4u l=2u
+xsink_amp1 sa1 ibias vssa vssa sg13_lv_nmos w=2u l=2u
 xcut_amp1  ib_amp1 pdb sa1 vssa sg13_lv_nmos w=2u l=0.13u
-xsink_amp2 sa2 ibias vssa vssa sg13_lv_nmos w=4u l=2u
+xsink_amp2 sa2 ibias vssa vssa sg13_lv_nmos w=2u l=2u
 xcut_amp2  ib_amp2 pdb sa2 vssa sg13_lv_nmos w=2u l=0.13u
 
 * vref1 replica of the csa input device
@@ -18,7 +18,7 @@ xsink_rep drep ibias vssa vssa sg13_lv_nmos w=4u l=2u
 xcut_rep  vrep pdb drep vssa sg13_lv_nmos w=2u l=0.13u
 
 * vref1 filter, bypassed during precharge
-xfilt     vrep vdda vref1 vssa sg13_lv_nmos w=0.15u l=20u   ; about 1.5 Mohm, vref2 tracks vref1 above its own corner
+xfilt     vrep vdda vref1 vssa sg13_lv_nmos w=0.15u l=10u   ; about 1.5 Mohm, vref2 tracks vref1 above its own corner
 xbyp_n    vrep pre vref1 vssa sg13_lv_nmos w=0.5u l=0.13u
 xbyp_p    vrep preb vref1 vdda sg13_lv_pmos w=0.5u l=0.13u
 xcfilt1   vref1 vdda cap_cmim w=40u l=40u                   ; 2.4 pf, referred to vdda as the csa input is
@@ -31,7 +31,7 @@ xclamp    vrep pd vssa vssa sg13_lv_nmos w=0.5u l=0.5u      ; holds vref1 and in
 * resistive divider on vdda, which adds no flicker noise, and held by a capacitor.
 xcut_bl   sbl pd vdda vdda sg13_lv_pmos w=2u l=0.13u
 xrbl_top  sbl vbl vssa rppd w=1u l=330u b=0                  ; 85 kohm
-xrbl      vbl vssa vssa rppd w=1u l=134u b=0                 ; 35 kohm for 0.35 v at 1.2 v
+xrbl      vbl vssa vssa rppd w=1u l=134u b=0                 ; 35 kohm, 0.35 v at 1.2 v
 xcbl1     vbl vssa cap_cmim w=81.65u l=81.65u
 xcbl2     vbl vssa cap_cmim w=81.65u l=81.65u
 xcbl3     vbl vssa cap_cmim w=81.65u l=81.65u

@@ -55,7 +55,7 @@ xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
 
 .subckt shaper_amp_second vdda vssa inp inn out ibp pd pdb pre preb
 xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
-+ ntail=9 nbleed=3 lbleed=2u wp=300u lp=0.5u ngp=30 wd=6u ld=0.7u b=4 wo=16u lo=0.7u wbat=20u
++ ntail=12 nbleed=4 lbleed=3u wp=400u lp=0.5u ngp=40 wd=6u ld=1u b=4 wo=16u lo=1u wbat=20u
 .ends
 
 .subckt shaper_net1 pz v1 b1 vssa
@@ -78,7 +78,7 @@ xr6        a2 b2 vssa rppd w=1u l=30.86u b=0
 xc3a       a2 vssa cap_cmim w=99.26u l=99.26u
 xc3b       a2 vssa cap_cmim w=99.26u l=99.26u
 xc4        o2 b2 cap_cmim w=61.56u l=61.56u
-xload2     o2 vssa cap_cmim w=63.25u l=63.25u
+xload2     o2 vssa cap_cmim w=70.7u l=70.7u
 cw_o2      o2 vssa 20f
 
 * output filter, keeps the amp2 noise above the pulse band off out

@@ -4,10 +4,10 @@
 
 * bias from ibp
 xbias_cut  sbias pd vdda vdda sg13_lv_pmos w=2u l=0.13u
-xbias      ibp ibp sbias vdda sg13_lv_pmos w=8u l=0.5u ng=2
+xbias      ibp ibp sbias vdda sg13_lv_pmos w=4u l=0.5u
 xnbias_cut snb pd vdda vdda sg13_lv_pmos w=2u l=0.13u
-xnbias_src nbias ibp snb vdda sg13_lv_pmos w=8u l=0.5u ng=2
-xnbias     nbias nbias vssa vssa sg13_lv_nmos w=1u l={lbleed}
+xnbias_src nbias ibp snb vdda sg13_lv_pmos w=4u l=0.5u
+xnbias     nbias nbias vssa vssa sg13_lv_nmos w=1u l={2*lbleed}
 
 * bias filters, bypassed during precharge
 xnfilt     nbias vdda nbias_f vssa sg13_lv_nmos w=0.15u l=20u
