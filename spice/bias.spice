@@ -19,8 +19,8 @@ xcut_rep  vrep pdb drep vssa sg13_lv_nmos w=2u l=0.13u
 
 * vref1 filter, bypassed during precharge
 xfilt     vrep vdda vref1 vssa sg13_lv_nmos w=0.15u l=10u   ; about 1.5 Mohm, vref2 tracks vref1 above its own corner
-xbyp_n    vrep pre vref1 vssa sg13_lv_nmos w=0.5u l=0.13u
-xbyp_p    vrep preb vref1 vdda sg13_lv_pmos w=0.5u l=0.13u
+xbyp_n    vrep pre vref1 vssa sg13_lv_nmos w=1u l=0.13u
+xbyp_p    vrep preb vref1 vdda sg13_lv_pmos w=2u l=0.13u
 xcfilt1   vref1 vdda cap_cmim w=40u l=40u                   ; 2.4 pf, referred to vdda as the csa input is
 xcfilt2   vref1 vdda cap_cmim w=40u l=40u
 * the clamp sits on vrep, because its leakage at 85 c across the filter would offset vref1
