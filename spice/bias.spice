@@ -3,7 +3,7 @@
 * reference diode, bench current keeps flowing in power-down
 xref     ibias ibias vssa vssa sg13_lv_nmos w=4u l=2u      ; long for mirror matching, vgs about 0.5 v
 
-* 10 ua sinks to the blocks
+* sinks to the blocks, 10 ua to the csa and 5 ua to each amplifier
 xsink_csa  sc  ibias vssa vssa sg13_lv_nmos w=4u l=2u
 xcut_csa   ib_csa pdb sc vssa sg13_lv_nmos w=2u l=0.13u    ; power-down cut
 xsink_amp1 sa1 ibias vssa vssa sg13_lv_nmos w=2u l=2u
@@ -18,8 +18,8 @@ xsink_rep drep ibias vssa vssa sg13_lv_nmos w=4u l=2u
 xcut_rep  vrep pdb drep vssa sg13_lv_nmos w=2u l=0.13u
 
 * vref1 filter, bypassed during precharge
-xfilt     vrep vdda vref1 vssa sg13_lv_nmos w=0.15u l=10u   ; about 1.5 Mohm, vref2 tracks vref1 above its own corner
-xbyp_n    vrep pre vref1 vssa sg13_lv_nmos w=1u l=0.13u
+xfilt     vrep vdda vref1 vssa sg13_lv_nmos w=0.15u l=10u   ; about 0.7 Mohm, corner well above the vref2 dc path
+xbyp_n    vrep pre vref1 vssa sg13_lv_nmos w=1u l=0.13u      ; vref1 must reach vrep before release, also at ss_cold
 xbyp_p    vrep preb vref1 vdda sg13_lv_pmos w=2u l=0.13u
 xcfilt1   vref1 vdda cap_cmim w=40u l=40u                   ; 2.4 pf, referred to vdda as the csa input is
 xcfilt2   vref1 vdda cap_cmim w=40u l=40u
