@@ -3,12 +3,12 @@
 * reference diode, bench current keeps flowing in power-down
 xref     ibias ibias vssa vssa sg13_lv_nmos w=4u l=2u      ; long for mirror matching, vgs about 0.5 v
 
-* 10 ua sinks to the blocks
+* sinks to the blocks, 10 ua to the csa and 5 ua to each amplifier
 xsink_csa  sc  ibias vssa vssa sg13_lv_nmos w=4u l=2u
 xcut_csa   ib_csa pdb sc vssa sg13_lv_nmos w=2u l=0.13u    ; power-down cut
-xsink_amp1 sa1 ibias vssa vssa sg13_lv_nmos w=4u l=2u
+xsink_amp1 sa1 ibias vssa vssa sg13_lv_nmos w=2u l=2u
 xcut_amp1  ib_amp1 pdb sa1 vssa sg13_lv_nmos w=2u l=0.13u
-xsink_amp2 sa2 ibias vssa vssa sg13_lv_nmos w=4u l=2u
+xsink_amp2 sa2 ibias vssa vssa sg13_lv_nmos w=2u l=2u
 xcut_amp2  ib_amp2 pdb sa2 vssa sg13_lv_nmos w=2u l=0.13u
 
 * vref1 replica of the csa input device
@@ -18,22 +18,24 @@ xsink_rep drep ibias vssa vssa sg13_lv_nmos w=4u l=2u
 xcut_rep  vrep pdb drep vssa sg13_lv_nmos w=2u l=0.13u
 
 * vref1 filter, bypassed during precharge
-xfilt     vref1 vssa vrep vref1 sg13_lv_pmos w=0.15u l=100u  ; about 20 mohm in triode, body at the output side
-xbyp_n    vrep pre vref1 vssa sg13_lv_nmos w=0.5u l=0.13u
-xbyp_p    vrep preb vref1 vdda sg13_lv_pmos w=0.5u l=0.13u
+xfilt     vrep vdda vref1 vssa sg13_lv_nmos w=0.15u l=10u   ; about 0.7 Mohm, corner well above the vref2 dc path
+xbyp_n    vrep pre vref1 vssa sg13_lv_nmos w=1u l=0.13u      ; vref1 must reach vrep before release, also at ss_cold
+xbyp_p    vrep preb vref1 vdda sg13_lv_pmos w=2u l=0.13u
 xcfilt1   vref1 vdda cap_cmim w=40u l=40u                   ; 2.4 pf, referred to vdda as the csa input is
 xcfilt2   vref1 vdda cap_cmim w=40u l=40u
 * the clamp sits on vrep, because its leakage at 85 c across the filter would offset vref1
 xclamp    vrep pd vssa vssa sg13_lv_nmos w=0.5u l=0.5u      ; holds vref1 and in near vssa in power-down
 
-* baseline reference, 10 ua into rppd
-xbl_diode pbl pbl vdda vdda sg13_lv_pmos w=4u l=1u
-xsink_bl  dbl ibias vssa vssa sg13_lv_nmos w=4u l=2u
-xcut_bl   pbl pdb dbl vssa sg13_lv_nmos w=2u l=0.13u
-xoff_bl   pbl pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u     ; mirror gate to vdda in power-down
-xsrc_bl   sbl pbl vdda vdda sg13_lv_pmos w=4u l=1u
-xcut_bl2  vbl pd sbl vdda sg13_lv_pmos w=4u l=0.13u
-xrbl      vbl vssa vssa rppd w=1u l=134u b=0                 ; 35 kohm for 0.35 v
+* baseline reference
+* vbl reaches out at unity gain through the vref2 divider, so it is taken from a
+* resistive divider on vdda, which adds no flicker noise, and held by a capacitor.
+xcut_bl   sbl pd vdda vdda sg13_lv_pmos w=2u l=0.13u
+xrbl_top  sbl vbl vssa rppd w=1u l=330u b=0                  ; 85 kohm
+xrbl      vbl vssa vssa rppd w=1u l=134u b=0                 ; 35 kohm, 0.35 v at 1.2 v
+xcbl1     vbl vssa cap_cmim w=81.65u l=81.65u
+xcbl2     vbl vssa cap_cmim w=81.65u l=81.65u
+xcbl3     vbl vssa cap_cmim w=81.65u l=81.65u
+xcbl4     vbl vssa cap_cmim w=81.65u l=81.65u
 
 * reset gate bias
 xrst      vg_rst vdda vssa vssa sg13_lv_nmos w=1u l=0.13u  ; vg_rst held at vssa

@@ -1,35 +1,88 @@
 .subckt shaper vdda vssa pz out vref1 vrep vbl ib_amp1 ib_amp2 pd pdb pre preb
 
-* first biquad, rd also sets the cr pole with cd
-xrd        pz a1 vssa rppd w=1u l=50.35u b=0
-xr2        a1 v1 vssa rppd w=1u l=100.7u b=0
-xr3        a1 b1 vssa rppd w=1u l=29.35u b=0
-xc1a       a1 vssa cap_cmim w=66.2u l=66.2u
-xc1b       a1 vssa cap_cmim w=66.2u l=66.2u
-xc2        v1 b1 cap_cmim w=44.3u l=44.3u
-xamp1      vdda vssa vref1 b1 v1 ib_amp1 pd pdb pre preb shaper_amp
-xload1a    v1 vssa cap_cmim w=80u l=80u
-xload1b    v1 vssa cap_cmim w=80u l=80u
+xbiquad1   vdda vssa pz v1 v1 vref1 ib_amp1 pd pdb pre preb shaper_biquad1
 
-* vref2 divider and filter
-xdiv_top   vrep vdiv vssa rppd w=0.5u l=235u b=0
-xdiv_bot   vdiv vbl vssa rppd w=0.5u l=549u b=0
-xfilt      vdiv vdda vref2 vssa sg13_lv_nmos w=0.15u l=50u
-xfilt_byp_n vdiv pre vref2 vssa sg13_lv_nmos w=0.5u l=0.13u
-xfilt_byp_p vdiv preb vref2 vdda sg13_lv_pmos w=0.5u l=0.13u
-xfilt_c    vref2 vssa cap_cmim w=57.7u l=57.7u
+* vref2 dc divider from the replica node, ratio K2/(1+K2)
+xdiv_top   vrep vdiv vssa rppd w=0.5u l=388.2u b=0
+xdiv_bot1  vdiv vdiv_m1 vssa rppd w=0.5u l=388.2u b=0
+xdiv_bot2  vdiv_m1 vdiv_m2 vssa rppd w=0.5u l=388.2u b=0
+xdiv_bot3  vdiv_m2 vbl vssa rppd w=0.5u l=388.2u b=0
 
-* second biquad
-xr4        v1 a2 vssa rppd w=0.5u l=58.44u b=0
-xr5        a2 out vssa rppd w=0.5u l=155.76u b=0
-xr6        a2 b2 vssa rppd w=0.5u l=113.26u b=0
-xc3        a2 vssa cap_cmim w=57.7u l=57.7u
-xc4        out b2 cap_cmim w=18.26u l=18.26u
-xload2     out vssa cap_cmim w=57.7u l=57.7u
-xamp2      vdda vssa vref2 b2 out ib_amp2 pd pdb pre preb shaper_amp
-+ ntail=4 nboost=1.4 wp=40u ngp=4 wd=1u b=5 m=2 wo=5u wbat=12u
+* The capacitive divider on vref2c, from vref1 to vbl with the ratio K2/(1+K2),
+* follows both from the moment they rise, because power-down empties it, so the
+* vref1 filter noise cancels at out. The dc path only corrects leakage.
+xref2_r    vdiv vdda vref2c vssa sg13_lv_nmos w=0.15u l=15u     ; about 1 Mohm, keeps the amp2 gate current offset near 0.3 mV
+xref2_rst  vref2c pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+xref2_top1 vref1 vref2c cap_cmim w=100u l=100u
+xref2_top2 vref1 vref2c cap_cmim w=100u l=100u
+xref2_top3 vref1 vref2c cap_cmim w=100u l=100u
+xref2_bot  vref2c vbl cap_cmim w=100u l=100u
+
+* The amp2 input is held on vdiv while precharge is asserted and only then joined
+* to the divider. Its gate charge changes by about 0.2 pC as the amplifier turns
+* on, which would otherwise stay on the divider as a 3 mV error.
+xref2_byp_n vdiv pre vref2 vssa sg13_lv_nmos w=0.5u l=0.13u
+xref2_byp_p vdiv preb vref2 vdda sg13_lv_pmos w=0.5u l=0.13u
+xref2_join_n vref2c preb vref2 vssa sg13_lv_nmos w=16u l=0.13u ng=4   ; about 200 ohm, small beside the amp2 noise
+xref2_join_p vref2c pre vref2 vdda sg13_lv_pmos w=32u l=0.13u ng=8
+
+xbiquad2   vdda vssa v1 o2 o2 out vref2 ib_amp2 pd pdb pre preb shaper_biquad2
 
 * estimated wire loads
 cw_v1      v1 vssa 30f
-cw_vref2   vref2 vssa 20f
+cw_vref2   vref2c vssa 20f
+.ends
+
+* Each biquad brings its amplifier output out on drive, which the shaper ties to
+* the network node. The shaper bench opens that link for its loop probes, and
+* the amplifier bench drives the networks alone.
+
+.subckt shaper_biquad1 vdda vssa pz v1 drive vref1 ib pd pdb pre preb
+xamp1      vdda vssa vref1 b1 drive ib pd pdb pre preb shaper_amp_first
+xnet1      pz v1 b1 vssa shaper_net1
+.ends
+
+.subckt shaper_biquad2 vdda vssa v1 o2 drive out vref2 ib pd pdb pre preb
+xamp2      vdda vssa vref2 b2 drive ib pd pdb pre preb shaper_amp_second
+xnet2      v1 o2 b2 out vssa shaper_net2
+.ends
+
+* amplifier sizes, shared with the amplifier bench
+.subckt shaper_amp_first vdda vssa inp inn out ibp pd pdb pre preb
+xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
++ ntail=16 nbleed=6 lbleed=2u wp=800u lp=0.5u ngp=80 wd=4u ld=1u b=7 wo=28u lo=1u
+.ends
+
+.subckt shaper_amp_second vdda vssa inp inn out ibp pd pdb pre preb
+xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
++ ntail=12 nbleed=4 lbleed=3u wp=400u lp=0.5u ngp=40 wd=6u ld=1u b=4 wo=16u lo=1u wbat=20u
+.ends
+
+.subckt shaper_net1 pz v1 b1 vssa
+xrd        pz a1 vssa rppd w=1u l=23.05u b=0
+xr2        a1 v1 vssa rppd w=1u l=107.26u b=0
+xr3        a1 b1 vssa rppd w=2u l=3.90u b=0
+xc1        a1 vssa cap_cmim w=37.33u l=37.33u
+xc2        v1 b1 cap_cmim w=39.73u l=39.73u
+xload1a    v1 vssa cap_cmim w=64u l=64u          ; dominant pole of the uncompensated amplifier
+xload1b    v1 vssa cap_cmim w=64u l=64u
+xcb1       b1 vssa cap_cmim w=57.7u l=57.7u         ; lowers the loop gain at crossover, not the amplifier bandwidth
+.ends
+
+.subckt shaper_net2 v1 o2 b2 out vssa
+xr4        v1 a2 vssa rppd w=1u l=29.97u b=0
+xr5a       a2 a2_m1 vssa rppd w=1u l=29.97u b=0
+xr5b       a2_m1 a2_m2 vssa rppd w=1u l=29.97u b=0
+xr5c       a2_m2 o2 vssa rppd w=1u l=29.97u b=0
+xr6        a2 b2 vssa rppd w=1u l=30.86u b=0
+xc3a       a2 vssa cap_cmim w=99.26u l=99.26u
+xc3b       a2 vssa cap_cmim w=99.26u l=99.26u
+xc4        o2 b2 cap_cmim w=61.56u l=61.56u
+xload2     o2 vssa cap_cmim w=70.7u l=70.7u         ; keeps the load capacitive where the output filter turns resistive
+cw_o2      o2 vssa 20f
+
+* output filter, keeps the amp2 noise above the pulse band off out
+xpost_r    o2 out vssa rppd w=2u l=7.76u b=0
+xpost_c1   out vssa cap_cmim w=97.2u l=97.2u
+xpost_c2   out vssa cap_cmim w=97.2u l=97.2u
 .ends
