@@ -21,6 +21,21 @@ No headroom at ff_hot
 Reference noise multiplied by the sink mirror
    The CSA sink mirrors its 10 uA reference 75 times, so the whole reference chain appeared as current noise in the fold node, and ENC read 3634 e (``noise``, tt). The sink and cascode gate lines now pass through long-PMOS RC filters, bypassed during precharge, and ENC fell to 1434 e.
 
+Charge gain above 1/Cf
+   The charge gain read 3.9% to 5.6% above 1/Cf (``csa``, every corner). A single 160 um reset device is one quasi-static channel, so its 250 fF gate acts as a negative capacitance of about C/6 across Cf. Rf and every Rpz copy are now four series sections, and the error is -0.2% to -1.2%.
+
+Open-loop gain read as a loss
+   The ``csa`` bench printed a0_db between -4 and -98 dB. It raised the leakage to 30 nA to move the output, which drove the output stage into saturation. The output is now held at the measured 200 fC top by adjusting the leakage before the gain is read.
+
+Rf measured through the input gate current
+   The input device's gate current (0.44 nA at tt, about 1 nA at ff_hot) flows through Rf against the detector leakage, so Rf read from the output offset was biased. Rf is now taken from a 1 nA step of the leakage.
+
+Sink gate leakage across its filter
+   With the sink at 3 um length, its gate leakage (about 2.9 nA at ff_hot) dropped 39 mV across the sink gate filter and moved ``in`` towards 0.9 V. The sink was set to 2 um.
+
+Filter caps released before they had charged
+   At ss_cold the sink gate filter had not charged from its 10 uA diode when the precharge ended, and it then crept for more than 100 us. The CSA filter bypass and its quasi-floating-gate precharge are held through the fast reset.
+
 Active power over the limit
    The channel drew 1.69 mA, 2.03 mW at tt (``channel``). The cascode and mirror branch of the CSA was cut from 100 uA to 65 uA.
 
@@ -48,8 +63,38 @@ Biquad ringing
 Tail starved at ss_cold
    The tail of the amplifier left saturation at ss_cold. The tail device was widened.
 
+Quasi-floating gates biased by gate tunnelling
+   Gate tunnelling in the thin-oxide output devices exceeds the cut-off device's current, so at the operating point the quasi-floating gates sat up to 0.12 V from their precharge level at ss_cold. The channel's baseline at 10 us then stood 41 mV from the active operating point (``channel``, ss_cold). The class-A mirrors of a symmetric current-mirror OTA now set the quiescent current, and the quasi-floating-gate devices are small class-AB helpers at a tenth of the diode current. The same run gives 3.5 mV.
+
+Tail bias held off at ss_cold
+   The bias filter bypasses of the shaper amplifier were single devices, which barely conduct at ss_cold, so the tail gate was still far from its level at the end of precharge and the first amplifier latched at its low rail (``channel``, ss_cold, no pulse). The bypasses are transmission gates.
+
+Reference noise at out
+   ``vref2`` was a divider from ``vrep`` with its own filter, so neither the replica's noise nor the ``vref1`` filter's kT/C cancelled at ``out``. ``vref2`` now sits on a capacitive divider from ``vref1`` to ``vbl`` with the ratio K2/(1+K2), which power-down empties, and a 1 Mohm path from the ``vrep`` divider corrects leakage only. The amplifier input joins the divider after precharge, because its gate charge at turn-on would otherwise leave about 3 mV on it.
+
+Baseline reference noise
+   With ``vbl`` reaching ``out`` at unity gain, the 1/f noise of its current mirror added about 400 e. ``vbl`` is taken from a resistive divider on vdda with 40 pF.
+
+First biquad output clipped at ss_cold
+   The first biquad's output peaks close to the output swing, so it reached 0.02 V at ss_cold. The gain was moved to the second biquad (K2 = 3).
+
+Mirror poles in the second loop
+   Starved diode loads and wide input pairs put the mirror poles at 35 to 60 MHz, and the second loop had 45 to 55 degrees at ss_cold. Shorter, less starved mirrors and a load capacitor on the second amplifier's output give 64 degrees.
+
 Gain below the window
    The channel gave 2.20 mV/fC at tt (``channel``). The second biquad's resistors were recomputed for 13.7% more gain at the same pole frequency and quality factor, which gives 2.49 mV/fC.
+
+Noise attempts
+--------------
+
+ENC is 469 to 589 e against 350 e (``noise``, every corner), and stays on the pending list with these attempts:
+
+1. CSA: reset resistor in series sections and a 490 um by 0.7 um input device, 531 e in the CSA parts at tt.
+2. CSA: longer sink, load and mirror, a wider sink foot switch and gate filter variants, 420 to 438 e in the CSA parts.
+3. CSA: input lengths from 0.4 to 0.8 um at constant VSG, 419 to 443 e. The 390 um by 0.6 um device is kept for 210 mV of headroom at ff_hot.
+4. Shaper: symmetric amplifiers, a lower-impedance pole set, an output filter after the second amplifier and ``vref2`` tracking ``vref1``, which took the shaper and reference parts from 1244 e to 301 e at tt.
+
+The input device's VSG is pinned by the headroom at ff_hot (``in`` at most 0.9 V), so its gm is about 8 mA/V at 800 uA, and the input device alone gives about 300 e. Rf adds about 160 e of channel noise through its minimum width. rd, which is tied to Cd by the pole set, adds about 100 e, and the biquad resistors about 120 e each.
 
 Sequencer and its co-simulation
 -------------------------------
@@ -77,3 +122,9 @@ Power read as undefined
 
 Device noise totals
    ngspice 45 prints a wrong integrated total for every OSDI device (the PSP transistors and rppd) in the noise summary, far above the output total. Contributions are ranked on the root sum of squares of each device's parts, which add up to the output total.
+
+Detector leakage grew with temperature
+   The leakage junction of the noise bench followed the corner temperature, so at ff_hot it drew far more than 1 nA, the CSA output sat at its rail and ENC read 1.5e12 e (``noise``, ff_hot). The junction is held at 27 C and draws 1.002 nA at every corner.
+
+Linearity and standby figures missing
+   ngspice read ``step$&step.txt`` as a vector named ``step.txt``, so no linearity record was written, and the standby figure for ``in`` below vssa was left undefined when ``in`` stayed above it. The record name is built from a variable in braces, and the standby figure is set to zero before the test.
