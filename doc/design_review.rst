@@ -25,7 +25,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - 3
      - The first shaper amplifier sits after Cd, so its noise is not differentiated and counts at its noise gain (1 + K and more).
      - high
-     - First amplifier run at about 300 uA for low input noise. ``vref2`` derived from the replica node so that reference noise and drift cancel at ``out`` at low frequency.
+     - First amplifier run at about 300 uA for low input noise. ``vref2`` sits on a capacitive divider from ``vref1`` with the ratio K2/(1+K2), so that reference noise and drift cancel at ``out``. ENC is still above the limit and stands on the pending list.
      - ``noise`` at every corner with its contributions in the log
    * - 4
      - Finite A0 and GBW of the shaper amplifiers shift the poles and the gain, and the ss_cold peaking time nears 650 ns.
@@ -40,7 +40,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - 6
      - Reference filters quiet enough for the noise budget cannot settle within 10 us.
      - high
-     - Filter resistors bypassed while precharge is asserted.
+     - Filter resistors bypassed through precharge and fast reset, with transmission gates that conduct at ss_cold.
      - ``channel`` wake_baseline_mv at every corner
    * - 7
      - A reference taken from a second wake-up cancels the wake-up errors it should show.
@@ -65,13 +65,13 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - 11
      - Quasi-floating nodes settle over milliseconds, so a baseline compared with the same run at 110 us hides an error that drifts away later.
      - high
-     - The settled baseline and peak also come from a second run that starts at the active operating point with ``pd`` low and the switches open, and the worse of the two comparisons is the figure.
+     - The settled baseline and peak also come from a second run that starts at the active operating point with ``pd`` low and the switches open, and the worse of the two comparisons is the figure. That run showed the shaper amplifiers' quasi-floating gates pulled 0.12 V off by gate tunnelling at ss_cold (41 mV of baseline), so class-A mirrors now set the quiescent point and the quasi-floating-gate devices are small helpers.
      - ``channel`` wake_baseline_mv and wake_peak_pct
    * - 12
      - An idle channel lets ``in`` fall to a junction clamp below vssa while the input device's source stays at vdda, so its gate oxide sees more than the supply.
      - high
      - ``vrep`` is clamped to vssa while ``pd`` is asserted. The closed filter bypass and the closed precharge switch hold ``vref1`` and ``in`` to it, so ``in`` stays within the supplies.
-     - ``standby`` in_below_vssa_mv
+     - ``standby`` in_below_vssa_mv, own row standby_input_clamp at every corner
    * - 13
      - At ss_cold the reset PMOS and its replicas reach weak inversion, and the replicas, whose lower end moves with the pulse, shunt charge at large signals.
      - high
