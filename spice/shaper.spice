@@ -28,6 +28,10 @@ xref2_join_p vref2c pre vref2 vdda sg13_lv_pmos w=32u l=0.13u ng=8
 
 xbiquad2   vdda vssa v1 o2 o2 out vref2 ib_amp2 pd pdb pre preb shaper_biquad2
 
+* The networks of both biquads form one resistive island with pz and out,
+* which floats in power-down once the amplifiers and the reset copies are off.
+xpd_pz     pz pd vssa vssa sg13_lv_nmos w=0.3u l=0.5u
+
 * estimated wire loads
 cw_v1      v1 vssa 30f
 cw_vref2   vref2c vssa 20f

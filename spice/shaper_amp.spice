@@ -61,4 +61,5 @@ xpre_p     gp preb fp vdda sg13_lv_pmos w=0.3u l=0.13u
 
 * power-down clamp, turns the nmos helper off through its battery
 xclamp     fp pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xpu_ibp    ibp pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u     ; bias line defined while its source is cut
 .ends
