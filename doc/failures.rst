@@ -87,7 +87,7 @@ Gain below the window
 Noise attempts
 --------------
 
-ENC is 469 to 589 e against 350 e (``noise``, every corner), and stays on the pending list with these attempts:
+ENC is 468 to 589 e against 350 e (``noise``, every corner), and stays on the pending list with these attempts:
 
 1. CSA: reset resistor in series sections and a 490 um by 0.7 um input device, 531 e in the CSA parts at tt.
 2. CSA: longer sink, load and mirror, a wider sink foot switch and gate filter variants, 420 to 438 e in the CSA parts.
@@ -104,6 +104,9 @@ No reset at the operating point
 
 Co-simulation library built under the wrong name
    vlnggen names its output after the first Verilog source, which was the wrapper. The wrapper is linked as the first source, and the make rule checks that the library exists, because vlnggen exits 0 when Verilator fails.
+
+Floating nodes in power-down
+   The power-down operating point converged only through ngspice's transient fallback, because the bias lines of the CSA and of the shaper amplifiers and the resistive island of the shaper networks (``pz`` to ``out``) had no path to a supply once their sources were cut. Each now has a small clamp or pull-up driven by ``pd``, and the operating point converges directly at every corner.
 
 Measurement
 -----------
