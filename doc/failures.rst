@@ -48,6 +48,9 @@ Clamp leakage offset ``vref1``
 Baseline drift after wake-up
    The baseline drifted 31 mV between 10 us and 110 us after release and stood 45 mV from the active operating point (``channel``, tt). While the ``in`` precharge switch is closed, the CSA pulls ``vrep`` through it, and the reference filters were released at the same moment, so they held the pulled value and relaxed over about 100 us. The filter bypass and the quasi-floating-gate precharge are now held to the end of the fast reset, and the two figures fell to 2.2 mV and 3.4 mV.
 
+Floating nodes in power-down
+   The power-down operating point converged only through ngspice's transient fallback, because the bias lines of the CSA and of the shaper amplifiers and the resistive island of the shaper networks (``pz`` to ``out``) had no path to a supply once their sources were cut. Each now has a small clamp or pull-up driven by ``pd``, and the operating point converges directly at every corner.
+
 Shaper
 ------
 
@@ -104,9 +107,6 @@ No reset at the operating point
 
 Co-simulation library built under the wrong name
    vlnggen names its output after the first Verilog source, which was the wrapper. The wrapper is linked as the first source, and the make rule checks that the library exists, because vlnggen exits 0 when Verilator fails.
-
-Floating nodes in power-down
-   The power-down operating point converged only through ngspice's transient fallback, because the bias lines of the CSA and of the shaper amplifiers and the resistive island of the shaper networks (``pz`` to ``out``) had no path to a supply once their sources were cut. Each now has a small clamp or pull-up driven by ``pd``, and the operating point converges directly at every corner.
 
 Measurement
 -----------
