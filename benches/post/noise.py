@@ -35,15 +35,19 @@ def main():
     # A device's parts (thermal, 1/f, gate current) repeat under its own name with
     # a suffix. The device's own total is wrong for OSDI devices in ngspice 45,
     # so a device with parts is ranked on the root sum of its parts' squares.
+    def owner(name):
+        for cut in range(len(name) - 1, 0, -1):
+            if name[cut] == "_" and name[:cut] in totals:
+                return name[:cut]
+        return None
+
     parts = {}
     for name, value in totals.items():
-        owner = next((other for other in totals
-                      if name.startswith(other + "_") and other != name), None)
-        if owner is not None:
-            parts[owner] = parts.get(owner, 0.0) + value * value
+        device = owner(name)
+        if device is not None:
+            parts[device] = parts.get(device, 0.0) + value * value
     contributions = [((parts[name] ** 0.5 if name in parts else value), name)
-                     for name, value in totals.items()
-                     if not any(name.startswith(other + "_") for other in totals)]
+                     for name, value in totals.items() if owner(name) is None]
     if not contributions:
         raise SystemExit("noise: no contributions in contributions.txt")
     contributions.sort(reverse=True)
