@@ -65,7 +65,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - 11
      - Quasi-floating nodes settle over milliseconds, so a baseline compared with the same run at 110 us hides an error that drifts away later.
      - high
-     - The settled baseline and peak also come from a second run that starts at the active operating point with ``pd`` low and the switches open, and the worse of the two comparisons is the figure. That run showed the shaper amplifiers' quasi-floating gates pulled 0.12 V off by gate tunnelling at ss_cold (41 mV of baseline), so class-A mirrors now set the quiescent point and the quasi-floating-gate devices are small helpers.
+     - The settled baseline and peak also come from a second run that starts at the active operating point with ``pd`` low and the switches open, and the worse of the two comparisons is the figure. That run showed the shaper amplifiers' quasi-floating gates pulled 0.12 V off by gate tunnelling at ss_cold (41 mV of baseline, ``channel`` at ss_cold on the schematic), so class-A mirrors now set the quiescent point and the quasi-floating-gate devices are small helpers.
      - ``channel`` wake_baseline_mv and wake_peak_pct
    * - 12
      - An idle channel lets ``in`` fall to a junction clamp below vssa while the input device's source stays at vdda, so its gate oxide sees more than the supply.

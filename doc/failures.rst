@@ -67,7 +67,7 @@ Tail starved at ss_cold
    The tail of the amplifier left saturation at ss_cold. The tail device was widened.
 
 Quasi-floating gates biased by gate tunnelling
-   Gate tunnelling in the thin-oxide output devices exceeds the cut-off device's current, so at the operating point the quasi-floating gates sat up to 0.12 V from their precharge level at ss_cold. The channel's baseline at 10 us then stood 41 mV from the active operating point (``channel``, ss_cold). The class-A mirrors of a symmetric current-mirror OTA now set the quiescent current, and the quasi-floating-gate devices are small class-AB helpers at a tenth of the diode current. The same run gives 3.5 mV.
+   Gate tunnelling in the thin-oxide output devices exceeds the cut-off device's current, so at the operating point the quasi-floating gates sat up to 0.12 V from their precharge level at ss_cold. The channel's baseline at 10 us then stood 41 mV from the active operating point (``channel``, ss_cold). The class-A mirrors of a symmetric current-mirror OTA now set the quiescent current, and the quasi-floating-gate devices are small class-AB helpers at a tenth of the diode current. The channel bench at ss_cold now gives 3.2 mV (schematic, in the CI run recorded in the README).
 
 Tail bias held off at ss_cold
    The bias filter bypasses of the shaper amplifier were single devices, which barely conduct at ss_cold, so the tail gate was still far from its level at the end of precharge and the first amplifier latched at its low rail (``channel``, ss_cold, no pulse). The bypasses are transmission gates.

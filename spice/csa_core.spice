@@ -41,7 +41,7 @@ xpull out mid vdda vdda sg13_lv_pmos w=16u l=0.3u ng=4
 xpush out qfg fout vssa sg13_lv_nmos w=3u l=0.5u ng=1
 xfout fout pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1
 xbattery mid qfg cap_cmim w=10u l=10u                        ; 150 fF, ten times the pull-down gate
-xcutoff qfg vcn vbq vssa sg13_lv_nmos w=0.15u l=10u ng=1     ; gate below source, leakage-only resistor
+xcutoff qfg vcn vbq vssa sg13_lv_nmos w=0.15u l=10u ng=1     ; weak long device, gate about 0.3 V above vbq, sets only the dc level
 xqfgpre qfg frst vbq vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * miller compensation

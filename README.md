@@ -1,6 +1,6 @@
 # crest-shaper
 
-crest-shaper is one readout channel for n-in-p silicon strips, a hard macro on the 1.2 V sg13_lv devices of IHP SG13G2. A folded-cascode charge-sensitive amplifier integrates the electron signal on a 1 pF MIM capacitor. A CR differentiator with a replica pole-zero resistor removes the amplifier's decay, and two multiple-feedback biquads place the four complex poles of a semi-Gaussian shaper. The output is a positive pulse of about 2.5 mV/fC on a 0.35 V baseline, peaking near 485 ns. A wake-up sequencer, clocked by the bench clock, brings the channel out of power-down.
+crest-shaper is one readout channel for n-in-p silicon strips, a hard macro on the 1.2 V sg13_lv devices of IHP SG13G2. A folded-cascode charge-sensitive amplifier integrates the electron signal on a 1 pF MIM capacitor. A CR differentiator with a replica pole-zero resistor removes the amplifier's decay, and two multiple-feedback biquads place the four complex poles of a semi-Gaussian shaper. The output is a positive pulse of about 2.5 mV/fC on a 0.35 V baseline, designed to peak near 485 ns at tt (the measured figures are under Results). A wake-up sequencer, clocked by the bench clock, brings the channel out of power-down.
 
 ```
                 Cf 1 pF | Rf (triode PMOS) | fast reset
