@@ -42,7 +42,7 @@ vtb0 trimb0 0 {vddd}
 xdut vdda_core 0 in out pz ibp vref1 vg_rst trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 pd pdb pre preb frst frstb csa_core
 
 * next stage, the shaper, into 2 pF
-xshaper vdda 0 pz shout vref1 vrep vbl ib_amp1 ib_amp2 pd pdb pre preb shaper
+xshaper vdda 0 pz shout vref1 vrep vbl ib_amp1 ib_amp2 pd pdb pre preb pre preb shaper
 cshout shout 0 2p
 
 * unit like Cf, read at 100 kHz for the charge gain error at this corner

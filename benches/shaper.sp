@@ -53,7 +53,7 @@ xcd19 csa pz cap_cmim w=25.82u l=25.82u
 xcd20 csa pz cap_cmim w=25.82u l=25.82u
 xrpz csa pz 0 rppd w=0.5u l=1958u b=0
 
-xdut vdda 0 pz out vref1 vref1 vbl ib1 ib2 pd pdb pre preb shaper
+xdut vdda 0 pz out vref1 vref1 vbl ib1 ib2 pd pdb pre preb pre preb shaper
 cload out 0 2p
 
 * Loop probes: the same biquad cells with the amplifier output opened to the

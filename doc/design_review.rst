@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only. The table keeps each case that held, its severity, the fix taken into the design, and the bench or test that covers it. Severity is high where a row of the specification fails, medium where a corner or a mode change is at risk.
+The plan was reviewed before design work, by reading and hand calculation only, and again after the whole channel ran on the schematic, when the landed netlists, benches and noise contributions were read and cases of the review's own were run outside CI. The table keeps each case that held, its severity, the fix taken into the design, and the bench or test that covers it. Severity is high where a row of the specification fails, medium where a corner or a mode change is at risk.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - The pole-zero trim barely moves the undershoot, since a pole-zero error e leaves a tail near 0.03 e of the peak.
      - medium
      - Pole-set undershoot budgeted at 1%, trim chosen on the tail area from 2 to 20 us.
-     - ``channel`` undershoot at every corner. The trim bench is not built yet.
+     - ``channel`` undershoot at every corner, ``trim`` over ten mismatch samples at tt
    * - 10
      - CI time had no margin.
      - medium
@@ -77,3 +77,38 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - high
      - Wells of Rf and of every replica tied to the CSA output, and ``vg_rst`` held at vssa for the largest gate drive. The input device is sized so that ``in`` stays near 0.49 V at ss_cold, and Rf is a long device in strong inversion at tt.
      - ``linearity`` at every corner, ``csa`` in_v and rf_mohm
+   * - 14
+     - A power-down of a few microseconds during the wake-up or after ``ready``, or one shorter than a clock period, left ``out`` 60 to 310 mV below settled 10 us after the last release (``short_powerdown`` at tt, schematic, before the fix). The ``vref2`` divider was reset to vssa while ``vref1`` and ``vbl`` still held part of their charge.
+     - high
+     - While precharge is asserted, power-down included, each divider capacitor is shorted across its own plates and the two are parted. They are joined at the end of precharge, while the ``vref1`` bypass still holds ``vref1``.
+     - ``short_powerdown`` rows short_powerdown_baseline and short_powerdown_peak at every corner
+   * - 15
+     - The shaper amplifiers' quasi-floating-gate helpers run at a tenth of the diode current, so the class-AB boost was not shown.
+     - medium
+     - No change to the circuit. The peak output current on a 50 mV input step of either sign is printed against the quiescent current of the output branch. The ratio is under 3 in most directions (README, Shaper amplifier output current).
+     - ``shaper_amp`` first_source_ratio, first_sink_ratio, second_source_ratio and second_sink_ratio
+   * - 16
+     - Once ``csa_core`` is drawn, its extracted netlist is simulated, so a planted slip in its schematic only fails LVS and moves no figure.
+     - medium
+     - Circuit faults are planted in blocks that stay schematic (a load capacitor of the first shaper amplifier left out). Slips in Cf, Cd or Rf belong to the layout fault.
+     - ``[[fault]]`` entries in the signoff configurations
+   * - 17
+     - Rf is four 40 um sections with about 0.25 pF of gate, so it acts as an RC line whose corner lies below the shaper band. Its sections give 169 e at tt where a lumped 24 Mohm gives 76 e, the section at ``in`` twice the others.
+     - high
+     - Not fixed yet. Short Rf copies with a replica-generated ``vg_rst`` are planned with the noise rework, and ENC stays on the pending list.
+     - ``noise`` contributions in its log at every corner
+   * - 18
+     - The headroom row holds the input device in moderate inversion, because the DC feedback holds the CSA output at the level of ``in``. The input device alone gives 322 e at tt, and about 305 e at its best size under this row.
+     - high
+     - Not fixed yet. A floor analysis and the level-shift alternative are evaluated before any rework. ENC stays on the pending list.
+     - ``noise`` contributions in its log at every corner
+   * - 19
+     - Excess noise around the input device: CSA sink 162 e, sink gate filter 73 e, mirror branch 83, 80 and 57 e, ``vref2`` DC path 63 e and ``vref1`` filter 49 e at tt.
+     - high
+     - Not fixed yet. Sink, filters and mirror branch are reworked with the noise rework.
+     - ``noise`` contributions in its log at every corner
+   * - 20
+     - The shaper follows a 1 mV/fC CSA, so rd, r2, r6 and the two amplifiers give 95, 122, 117, 128 and 123 e at tt. Halving the impedance only takes the shaper from about 300 e to about 200 e.
+     - high
+     - Not fixed yet. Lower impedance and larger amplifier pairs are planned with the noise rework.
+     - ``noise`` contributions in its log at every corner

@@ -87,6 +87,12 @@ Mirror poles in the second loop
 Gain below the window
    The channel gave 2.20 mV/fC at tt (``channel``). The second biquad's resistors were recomputed for 13.7% more gain at the same pole frequency and quality factor, which gives 2.49 mV/fC.
 
+Baseline off after a short power-down
+   A power-down of a few microseconds during the wake-up or in active mode, or one of 40 ns, left ``out`` 60 to 310 mV below settled 10 us after the last release (``short_powerdown``, tt). Power-down reset ``vref2c`` to vssa, but a short pulse left part of the charge on ``vref1`` and ``vbl``, so the divider came back with a charge that the release did not redefine. Each divider capacitor is now shorted across its own plates while precharge is asserted, and the two are joined afterwards, so the divider holds no charge however short the power-down.
+
+Divider joined on a free ``vref1``
+   The first cut of that fix joined the two divider capacitors at the end of the fast reset, when the ``vref1`` bypass opens. The join pulled ``vref1`` down by 0.19 V, which then crept back through its 0.7 Mohm filter, and every case stood 25 mV from settled (``short_powerdown``, tt). The join now comes at the end of precharge, 2 us before the bypass opens, and the worst case is 0.35 mV and 0.11%.
+
 Noise attempts
 --------------
 

@@ -28,7 +28,7 @@ xbias vdda vssa ibias ib_csa ib_amp1 ib_amp2 vref1 vrep vbl vg_rst pd_a pdb_a fr
 xcsa vdda vssa in csa_out pz ib_csa vref1 vg_rst trim4 trim3 trim2 trim1 trim0
 + trimb4 trimb3 trimb2 trimb1 trimb0 pd_a pdb_a pre_a preb_a frst_a frstb_a csa_core
 
-xshaper vdda vssa pz out vref1 vrep vbl ib_amp1 ib_amp2 pd_a pdb_a frst_a frstb_a shaper
+xshaper vdda vssa pz out vref1 vrep vbl ib_amp1 ib_amp2 pd_a pdb_a frst_a frstb_a pre_a preb_a shaper
 
 * estimated wire loads
 cw_in     in     vssa 50f

@@ -1,4 +1,4 @@
-.subckt shaper vdda vssa pz out vref1 vrep vbl ib_amp1 ib_amp2 pd pdb pre preb
+.subckt shaper vdda vssa pz out vref1 vrep vbl ib_amp1 ib_amp2 pd pdb pre preb clear clearb
 
 xbiquad1   vdda vssa pz v1 v1 vref1 ib_amp1 pd pdb pre preb shaper_biquad1
 
@@ -9,14 +9,23 @@ xdiv_bot2  vdiv_m1 vdiv_m2 vssa rppd w=0.5u l=388.2u b=0
 xdiv_bot3  vdiv_m2 vbl vssa rppd w=0.5u l=388.2u b=0
 
 * The capacitive divider on vref2c, from vref1 to vbl with the ratio K2/(1+K2),
-* follows both from the moment they rise, because power-down empties it, so the
-* vref1 filter noise cancels at out. The dc path only corrects leakage.
+* follows both, so the vref1 filter noise cancels at out. The dc path only
+* corrects leakage. While clear is asserted, power-down included, each capacitor
+* is shorted across its own plates and the two are parted, so the divider holds
+* no charge when they are joined, however short the power-down. The join must
+* come while vref1 is still held through its filter bypass, because it pulls
+* vref1 and vbl by up to 0.2 V.
 xref2_r    vdiv vdda vref2c vssa sg13_lv_nmos w=0.15u l=15u     ; about 1 Mohm, keeps the amp2 gate current offset near 0.3 mV
-xref2_rst  vref2c pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 xref2_top1 vref1 vref2c cap_cmim w=100u l=100u
 xref2_top2 vref1 vref2c cap_cmim w=100u l=100u
 xref2_top3 vref1 vref2c cap_cmim w=100u l=100u
-xref2_bot  vref2c vbl cap_cmim w=100u l=100u
+xref2_bot  vref2b vbl cap_cmim w=100u l=100u
+xref2_clr_tn vref2c clear vref1 vssa sg13_lv_nmos w=1u l=0.13u
+xref2_clr_tp vref2c clearb vref1 vdda sg13_lv_pmos w=2u l=0.13u
+xref2_clr_bn vref2b clear vbl vssa sg13_lv_nmos w=1u l=0.13u
+xref2_clr_bp vref2b clearb vbl vdda sg13_lv_pmos w=2u l=0.13u
+xref2_tie_n vref2c clearb vref2b vssa sg13_lv_nmos w=16u l=0.13u ng=4   ; in the vref2 path, so as low as the join
+xref2_tie_p vref2c clear vref2b vdda sg13_lv_pmos w=32u l=0.13u ng=8
 
 * The amp2 input is held on vdiv while precharge is asserted and only then joined
 * to the divider. Its gate charge changes by about 0.2 pC as the amplifier turns
