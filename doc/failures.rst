@@ -91,7 +91,10 @@ Baseline off after a short power-down
    A power-down of a few microseconds during the wake-up or in active mode, or one of 40 ns, left ``out`` 60 to 310 mV below settled 10 us after the last release (``short_powerdown``, tt). Power-down reset ``vref2c`` to vssa, but a short pulse left part of the charge on ``vref1`` and ``vbl``, so the divider came back with a charge that the release did not redefine. Each divider capacitor is now shorted across its own plates while precharge is asserted, and the two are joined afterwards, so the divider holds no charge however short the power-down.
 
 Divider joined on a free ``vref1``
-   The first cut of that fix joined the two divider capacitors at the end of the fast reset, when the ``vref1`` bypass opens. The join pulled ``vref1`` down by 0.19 V, which then crept back through its 0.7 Mohm filter, and every case stood 25 mV from settled (``short_powerdown``, tt). The join now comes at the end of precharge, 2 us before the bypass opens, and the worst case is 0.35 mV and 0.11%.
+   The first cut of that fix joined the two divider capacitors at the end of the fast reset, when the ``vref1`` bypass opens. The join pulled ``vref1`` down by 0.19 V, which then crept back through its 0.7 Mohm filter, and every case stood 25 mV from settled (``short_powerdown``, tt). The join now comes at the end of precharge, 2 us before the bypass opens, and the worst case is 0.35 mV and 0.11% at tt.
+
+Divider clear too weak at ss_cold
+   At ss_cold, with ``vref1`` near 0.5 V on a 1.08 V supply, neither half of the 1 um clear switch on the 45 pF side conducted well, so the clear was incomplete after 2 us, and the join's kick on ``vref1`` outlasted the 1 um filter bypass. A 40 ns power-down in active mode left 29 mV (``short_powerdown``, ss_cold). The clear switch and the ``vref1`` bypass were made four times wider, and the worst case is 3.2 mV.
 
 Noise attempts
 --------------

@@ -19,8 +19,8 @@ xcut_rep  vrep pdb drep vssa sg13_lv_nmos w=2u l=0.13u
 
 * vref1 filter, bypassed during precharge
 xfilt     vrep vdda vref1 vssa sg13_lv_nmos w=0.15u l=10u   ; about 0.7 Mohm, corner well above the vref2 dc path
-xbyp_n    vrep pre vref1 vssa sg13_lv_nmos w=1u l=0.13u      ; vref1 must reach vrep before release, also at ss_cold
-xbyp_p    vrep preb vref1 vdda sg13_lv_pmos w=2u l=0.13u
+xbyp_n    vrep pre vref1 vssa sg13_lv_nmos w=4u l=0.13u ng=2 ; vref1 must reach vrep before release, also after the vref2 divider joins at ss_cold
+xbyp_p    vrep preb vref1 vdda sg13_lv_pmos w=8u l=0.13u ng=2
 xcfilt1   vref1 vdda cap_cmim w=40u l=40u                   ; 2.4 pf, referred to vdda as the csa input is
 xcfilt2   vref1 vdda cap_cmim w=40u l=40u
 * the clamp sits on vrep, because its leakage at 85 c across the filter would offset vref1

@@ -20,8 +20,8 @@ xref2_top1 vref1 vref2c cap_cmim w=100u l=100u
 xref2_top2 vref1 vref2c cap_cmim w=100u l=100u
 xref2_top3 vref1 vref2c cap_cmim w=100u l=100u
 xref2_bot  vref2b vbl cap_cmim w=100u l=100u
-xref2_clr_tn vref2c clear vref1 vssa sg13_lv_nmos w=1u l=0.13u
-xref2_clr_tp vref2c clearb vref1 vdda sg13_lv_pmos w=2u l=0.13u
+xref2_clr_tn vref2c clear vref1 vssa sg13_lv_nmos w=4u l=0.13u ng=2   ; clears 45 pF well inside 2 us at ss_cold, near 0.5 V
+xref2_clr_tp vref2c clearb vref1 vdda sg13_lv_pmos w=8u l=0.13u ng=2
 xref2_clr_bn vref2b clear vbl vssa sg13_lv_nmos w=1u l=0.13u
 xref2_clr_bp vref2b clearb vbl vdda sg13_lv_pmos w=2u l=0.13u
 xref2_tie_n vref2c clearb vref2b vssa sg13_lv_nmos w=16u l=0.13u ng=4   ; in the vref2 path, so as low as the join
