@@ -87,7 +87,9 @@ The project needs the `signoff` command of this machine, which judges every benc
 
 ## Wake-up
 
-After `pd` falls, the sequencer synchronises it and counts the bench clock. `precharge` ties `in` to `vref1` until 2.0 us after the release. `fast_reset` shorts Cf until 4.0 us, and the reference filter bypass and the quasi-floating-gate precharge are held with it. `ready` rises at 6.0 us. `pd` and `rst_n` assert `precharge` and `fast_reset` and clear `ready` through kit gates, with or without a clock.
+After `pd` falls, the sequencer synchronises it and counts the bench clock. `precharge` ties `in` to `vref1` until 2.0 us after the release, and the two capacitors of the `vref2` divider are held shorted across their own plates and parted until then. `fast_reset` shorts Cf until 4.0 us, and the reference filter bypass and the quasi-floating-gate precharge are held with it. `ready` rises at 6.0 us. `pd` and `rst_n` assert `precharge` and `fast_reset` and clear `ready` through kit gates, with or without a clock.
+
+A power-down of any length restarts the sequence, including one shorter than a clock period, because the sequencer clears asynchronously on `pd`. Every capacitor that holds a reference is redefined during the sequence, so the wake figures hold after a short power-down as after a long one (`short_powerdown` bench).
 
 ## Benches
 
@@ -99,6 +101,8 @@ After `pd` falls, the sequencer synchronises it and counts the bench clock. `pre
 | `standby` | benches/standby.sp | power-down with the clock stopped: ivdda_ua, in_below_vssa_mv |
 | `csa` | benches/csa.sp | loop phase margin at 2 and 20 pF, charge gain, 200 fC headroom, Rf |
 | `shaper` | benches/shaper.sp | phase margin of each biquad amplifier, shaper gain and peaking |
-| `shaper_amp` | benches/shaper_amp.sp | open loop into the real load: A0, GBW, input noise |
+| `shaper_amp` | benches/shaper_amp.sp | open loop into the real load: A0, GBW, input noise, peak output current on 50 mV input steps against the quiescent current of the output branch |
+| `short_powerdown` | benches/short_powerdown.sp | power-down pulses during the precharge, the fast reset and the wait for `ready`, in active mode, and 40 ns pulses in active mode and during the precharge, each against a run from the active operating point 10 us after the last release: baseline_mv, peak_pct and the same per case |
+| `trim` | benches/trim_search.py with benches/trim.sp | per mismatch sample: tail area from 2 to 20 us after 100 fC at codes 00000 and 11111, the code of zero area, one run at that code: undershoot_pct, code, both end areas |
 
-The measurement code (tools/pulse.py, tools/noise.py, tools/linearity.py, tools/wrdata.py) is used by the post scripts in benches/post and is tested by `make test`.
+The measurement code (tools/pulse.py, tools/noise.py, tools/linearity.py, tools/trim.py, tools/wrdata.py) is used by the post scripts in benches/post and by the trim search, and is tested by `make test`.
