@@ -1,12 +1,20 @@
 PYTHON ?= python3
 CONFIG := signoff/crest.toml
 CORNER ?= tt
+KIT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+PYCACHE ?= $(or $(TMPDIR),/tmp)/crest-pycache
 
-.PHONY: all test sim bench signoff clean
+.PHONY: all test sim bench signoff clean layout
 
-all: cosim
+all: cosim layout
 
 include rtl/build.mk
+
+layout: build/gds/csa_core.gds
+
+build/gds/csa_core.gds: layout/csa_core.py
+	mkdir -p build/gds
+	PYTHONPYCACHEPREFIX=$(PYCACHE) $(KIT_PYTHON) layout/csa_core.py $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

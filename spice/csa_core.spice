@@ -250,8 +250,4 @@ xon0 gate0 trim0 vg_rst vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xonb0 gate0 trimb0 vg_rst vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff0 gate0 trim0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* wire loads
-cwin in vssa 100f
-cwout out vssa 100f
-cwpz pz vssa 50f
 .ends

@@ -1,0 +1,492 @@
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+import klayout.db as db  # noqa: E402
+
+sys.modules["pya"] = db
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/csa_core.gds"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0), "m3_label": (30, 25),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+CUTS = ["via1", "via2", "via3", "via4"]
+
+# rules in um
+CUT = 0.19
+PAD = 0.38
+WIRE = 0.3
+CONTACT = 0.16
+TRACK_PITCH = 0.8
+ITEM_GAP = 0.6
+GROUP_GAP = 2.6
+TAP_HEIGHT = 0.6
+TAP_Y = -2.8
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("csa_core")
+pcells = {}
+drops = []
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(
+        db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via(x, y, lower, upper):
+    first, last = METALS.index(lower), METALS.index(upper)
+    for level in range(first, last + 1):
+        square(METALS[level], x, y, PAD)
+    for level in range(first, last):
+        square(CUTS[level], x, y, CUT)
+
+
+def wire(layer, x0, y0, x1, y1, width=WIRE):
+    half = width / 2
+    if x0 == x1:
+        box(layer, x0 - half, y0, x1 + half, y1)
+    else:
+        box(layer, x0, y0 - half, x1, y1 + half)
+
+
+def place(name, params, x, y, rotation=0):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
+    cell = pcells[key]
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, x, y)))
+    return cell
+
+
+def shapes_of(cell, layer, x, y):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu).moved(x, y) for polygon in region.each()),
+                  key=lambda found: found.left)
+
+
+def drop_up(x, y, net):
+    drops.append(("below", x, y, net))
+
+
+def drop_down(x, y, net):
+    drops.append(("above", x, y, net))
+
+
+def tap_strip(x0, x1, y0, y1, kind):
+    box("activ", x0, y0, x1, y1)
+    if kind == "ptap":
+        box("psd", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+    else:
+        box("nwell", x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
+    box("m1", x0, y0, x1, y1)
+    along = x1 - x0 >= y1 - y0
+    length = (x1 - x0) if along else (y1 - y0)
+    count = int((length - 0.4) // 0.4) + 1
+    start = round((((x0 if along else y0) + (x1 if along else y1)) / 2 - (count - 1) * 0.2) * 100) / 100
+    middle = round(((y0 + y1) / 2 if along else (x0 + x1) / 2) * 100) / 100
+    for index in range(count):
+        spot = start + index * 0.4
+        square("cont", spot if along else middle, middle if along else spot, CONTACT)
+
+
+# transistor row
+
+def mos(x, kind, w, l, ng, drain, gate, source):
+    cell = place(kind, {"w": w, "l": l, "ng": str(ng)}, x, 0)
+    strips = shapes_of(cell, "m1", x, 0)
+    active = cell.dbbox_per_layer(layout.layer(*LAYERS["activ"])).moved(x, 0)
+    poly = cell.dbbox_per_layer(layout.layer(*LAYERS["poly"])).moved(x, 0)
+    centre = [(strip.left + strip.right) / 2 for strip in strips]
+
+    # gate bar and contact
+    gate_y = poly.top + 0.26
+    box("poly", centre[0] - 0.2, poly.top - 0.01, poly.right, poly.top + 0.46)
+    square("cont", centre[0], gate_y, CONTACT)
+    via(centre[0], gate_y, "m1", "m2")
+    drop_up(centre[0], gate_y, gate)
+
+    # drain bar over the top
+    drain_y = poly.top + 0.83
+    drain_x = active.right + 0.65
+    for strip in strips[1::2]:
+        box("m1", strip.left, strip.top - 0.01, strip.right, drain_y)
+    box("m1", strips[1].left, drain_y - 0.13, drain_x, drain_y + 0.13)
+    via(drain_x, drain_y, "m1", "m2")
+    drop_up(drain_x, drain_y, drain)
+
+    # source bar underneath
+    source_y = poly.bottom - 0.83
+    source_x = active.left - 0.75
+    for strip in strips[0::2]:
+        box("m1", strip.left, source_y, strip.right, strip.bottom + 0.01)
+    box("m1", source_x, source_y - 0.13, strips[-1 if ng % 2 == 0 else -2].right, source_y + 0.13)
+    via(source_x, source_y, "m1", "m2")
+    drop_up(source_x, source_y, source)
+    return drain_x + PAD / 2, drain_y + PAD / 2, active.top
+
+
+def resistor(x, w, l, first, second):
+    cell = place("rppd", {"w": w, "l": l, "b": "0"}, x, 0)
+    pads = sorted(shapes_of(cell, "m1", x, 0), key=lambda found: found.bottom)
+    low, high = pads[0], pads[-1]
+    left = low.left - 0.75
+    box("m1", left, low.bottom, low.right, low.top)
+    via(left, low.center().y, "m1", "m2")
+    drop_up(left, low.center().y, first)
+    via(high.center().x, high.center().y, "m1", "m2")
+    drop_up(high.center().x, high.center().y, second)
+    return high.center().x + PAD / 2, high.top, 0
+
+
+# Every item reaches 0.94 um left of its origin, its source or lower drop.
+LEFT_REACH = 0.94
+
+
+def row_group(x, kind, net, devices):
+    start = x
+    x += 1.0 + ITEM_GAP + LEFT_REACH
+    metal_top = active_top = 0
+    for device in devices:
+        if device[0] == "rppd":
+            right, height, active = resistor(x, *device[1:])
+        else:
+            right, height, active = mos(x, *device)
+        x = right + ITEM_GAP + LEFT_REACH
+        metal_top = max(metal_top, height)
+        active_top = max(active_top, active)
+    end = right + 0.3
+
+    # well tie along the bottom
+    tap_strip(start, end, TAP_Y, TAP_Y + TAP_HEIGHT, kind)
+    via(start + 0.5, TAP_Y + TAP_HEIGHT / 2, "m1", "m2")
+    drop_up(start + 0.5, TAP_Y + TAP_HEIGHT / 2, net)
+    if kind == "ntap":
+        box("nwell", start - 0.24, TAP_Y - 0.24, end + 0.24, active_top + 0.31)
+    return end + GROUP_GAP, metal_top
+
+
+def ringed_device(x, device):
+    start = x
+    right, height, active = mos(x + 0.6 + 0.4 + LEFT_REACH, *device)
+    end = right + 0.4 + 0.6
+    ring_top = height + 0.4 + 0.6
+
+    # guard ring to vdda
+    tap_strip(start, end, TAP_Y, TAP_Y + 0.6, "ntap")
+    tap_strip(start, end, ring_top - 0.6, ring_top, "ntap")
+    tap_strip(start, start + 0.6, TAP_Y + 0.6, ring_top - 0.6, "ntap")
+    tap_strip(end - 0.6, end, TAP_Y + 0.6, ring_top - 0.6, "ntap")
+    box("nwell", start - 0.24, TAP_Y - 0.24, end + 0.24, ring_top + 0.24)
+    via(start + 0.3, TAP_Y + 0.3, "m1", "m2")
+    drop_up(start + 0.3, TAP_Y + 0.3, "vdda")
+    return end + GROUP_GAP, ring_top
+
+
+# feedback and pole-zero array
+
+COLUMN = 1.0
+CONTACT_REACH = 0.9
+SECTION = "40u"
+SEGMENT = "38.75u"
+TIE = 41.8
+TIE_BELOW = 1.3
+
+
+def chain(first, last, name, count):
+    return [first] + [f"{name}_{index}" for index in range(1, count)] + [last]
+
+
+def array_column(x, y, length):
+    cell = place("pmos", {"w": "0.15u", "l": length, "ng": "1"}, x + 0.3, y, rotation=1)
+    active = cell.dbbox_per_layer(layout.layer(*LAYERS["activ"]))
+    height = active.width()
+    return (x + 0.15, y + 0.15), (x + 0.15, y + height - 0.15)
+
+
+def array_group(x, y, gate, length, chains, dummy_left=False, dummy_right=False):
+    columns = []
+    if dummy_left:
+        columns.append(None)
+    for nets in chains:
+        for index in range(len(nets) - 1):
+            columns.append((nets, index))
+    if dummy_right:
+        columns.append(None)
+
+    first = x + 0.605 + (0 if dummy_left else CONTACT_REACH)
+    ends = []
+    for number, column in enumerate(columns):
+        column_x = first + number * COLUMN
+        bottom, upper = array_column(column_x, y, length)
+        ends.append((bottom, upper))
+        if column is None:
+            # dummy: both ends and both well ties on out
+            for spot in (y - TIE_BELOW, bottom[1], upper[1], y + TIE):
+                via(bottom[0], spot, "m1", "m4")
+            drop_down(bottom[0], y + TIE, "out")
+            continue
+        nets, index = column
+        if index % 2 == 1:
+            box("m1", ends[-2][1][0] - 0.13, upper[1] - 0.08, upper[0] + 0.13, upper[1] + 0.08)
+        elif index > 0:
+            box("m1", ends[-2][0][0] - 0.13, bottom[1] - 0.08, bottom[0] + 0.13, bottom[1] + 0.08)
+        if index == 0:
+            via(bottom[0], bottom[1], "m1", "m4")
+            drop_down(bottom[0], bottom[1], nets[0])
+        if index == len(nets) - 2:
+            via(bottom[0], bottom[1], "m1", "m4")
+            drop_down(bottom[0], bottom[1], nets[-1])
+    last = first + (len(columns) - 1) * COLUMN
+
+    # gate plate with a contact at each end that faces a gap
+    gate_poly = float(length[:-1])
+    middle = y + 0.37 + gate_poly / 2
+    plate_left = first - 0.105 - CONTACT_REACH
+    plate_right = last + 0.405 + CONTACT_REACH
+    if dummy_left:
+        dummy_gate(first, y, gate_poly, -1)
+        plate_left = first + COLUMN - 0.105
+    if dummy_right:
+        dummy_gate(last, y, gate_poly, 1)
+        plate_right = last - COLUMN + 0.405
+    box("poly", plate_left, y + 0.37, plate_right, y + 0.37 + gate_poly)
+    box("psd", first - 0.225, y - 0.18, last + 0.525, y + gate_poly + 0.92)
+    for side, contact_x in ((dummy_left, plate_left + CONTACT_REACH / 2),
+                            (dummy_right, plate_right - CONTACT_REACH / 2)):
+        if not side:
+            square("cont", contact_x, middle, CONTACT)
+            via(contact_x, middle, "m1", "m4")
+            drop_down(contact_x, middle, gate)
+    return last + 0.905 if dummy_right else plate_right + 0.5
+
+
+def dummy_gate(column_x, y, gate_poly, side):
+    # the dummy's gate goes to the tie beside it, so all its terminals are on out
+    centre = column_x + 0.15 + side * 0.455
+    middle = y + 0.37 + gate_poly / 2
+    box("poly", min(centre - 0.15, column_x), y + 0.37, max(centre + 0.15, column_x + 0.3), y + 0.37 + gate_poly)
+    square("cont", centre, middle, CONTACT)
+    box("m1", centre - 0.13 + min(side, 0) * 0.4, middle - 0.13, centre + 0.13 + max(side, 0) * 0.4, middle + 0.13)
+
+
+def resistor_array(y):
+    segments = {bit: chain("out", "pz", f"seg{bit}", 2 ** (5 - bit)) for bit in range(5)}
+    copies = [chain("out", "pz", f"rpz{copy}", 4) for copy in range(1, 19)]
+    feedback = chain("in", "out", "rf", 4)
+    groups = [
+        ("gate0", SEGMENT, [segments[0]], True, False),
+        ("vg_rst", SECTION, copies[:6], False, False),
+        ("vg_rst", SECTION, copies[6:9] + [feedback] + copies[9:12], False, False),
+        ("vg_rst", SECTION, copies[12:], False, False),
+        ("gate1", SEGMENT, [segments[1]], False, False),
+        ("gate2", SEGMENT, [segments[2]], False, False),
+        ("gate3", SEGMENT, [segments[3]], False, False),
+        ("gate4", SEGMENT, [segments[4]], False, True),
+    ]
+
+    # well ties on out between the groups keep every section within 20 um of one
+    x = 0
+    for gate, length, chains, dummy_left, dummy_right in groups:
+        tap_strip(x, x + 0.6, y - TIE_BELOW + 0.3, y + TIE - 0.3, "ntap")
+        x = array_group(x + 0.6, y, gate, length, chains, dummy_left, dummy_right)
+    tap_strip(x, x + 0.6, y - TIE_BELOW + 0.3, y + TIE - 0.3, "ntap")
+    tap_strip(0, x + 0.6, y - TIE_BELOW - 0.3, y - TIE_BELOW + 0.3, "ntap")
+    tap_strip(0, x + 0.6, y + TIE - 0.3, y + TIE + 0.3, "ntap")
+    box("nwell", -0.3, y - TIE_BELOW - 0.54, x + 0.9, y + TIE + 0.54)
+    return x + 0.9
+
+
+# capacitors
+
+UNIT = "25.8u"
+UNIT_PLATE = 27.0
+UNIT_PITCH = 29.0
+
+
+def plate_tie(x, y, net):
+    # top plate brought down to an island of Metal5 below the plate
+    box("topmetal1", x - 1.0, y - 2.6, x + 1.0, y + 1.5)
+    box("m5", x - 1.0, y - 2.6, x + 1.0, y - 0.6)
+    square("topvia1", x, y - 1.6, 0.42)
+    via(x, y - 1.6, "m4", "m5")
+    drop_down(x, y - 1.6, net)
+
+
+def capacitor(x, y, size, top_net, bottom_net):
+    place("cmim", {"w": f"{size}u", "l": f"{size}u"}, x + 0.6, y + 0.6)
+    plate_tie(x + 5, y, top_net)
+    via(x + 10, y + 0.3, "m4", "m5")
+    drop_down(x + 10, y + 0.3, bottom_net)
+    return x + size + 1.2 + 4.0
+
+
+def unit_array(x, y):
+    kinds = {}
+    for i in range(5):
+        for j in range(5):
+            corner = i in (0, 4) and j in (0, 4)
+            kinds[i, j] = "dummy" if corner else "cf" if (i, j) == (2, 2) else "cd"
+            place("cmim", {"w": UNIT, "l": UNIT}, x + i * UNIT_PITCH + 0.6, y + j * UNIT_PITCH + 0.6)
+    gap = UNIT_PITCH - UNIT_PLATE
+    half = UNIT_PLATE / 2
+    for (i, j), kind in kinds.items():
+        left, bottom = x + i * UNIT_PITCH, y + j * UNIT_PITCH
+        for di, dj in ((1, 0), (0, 1)):
+            if (i + di, j + dj) not in kinds:
+                continue
+            if di:
+                span = (left + UNIT_PLATE - 1.2, bottom + half - 1.0, left + UNIT_PITCH + 1.2, bottom + half + 1.0)
+            else:
+                span = (left + half - 1.0, bottom + UNIT_PLATE - 1.2, left + half + 1.0, bottom + UNIT_PITCH + 1.2)
+            box("topmetal1", *span)
+            if kind == "cd" and kinds[i + di, j + dj] == "cd":
+                if di:
+                    box("m5", left + UNIT_PLATE - 0.1, bottom + half - 2.0, left + UNIT_PITCH + 0.1, bottom + half + 2.0)
+                else:
+                    box("m5", left + half - 2.0, bottom + UNIT_PLATE - 0.1, left + half + 2.0, bottom + UNIT_PITCH + 0.1)
+        if kind == "dummy":
+            # dummy plates shorted together on out
+            outer = left - 2.6 if i == 0 else left + UNIT_PLATE
+            box("m5", outer, bottom + half - 1.1, outer + 2.6, bottom + half + 1.1)
+            box("topmetal1", min(outer, left + 1.0), bottom + half - 1.1, max(outer + 2.6, left + UNIT_PLATE - 1.0), bottom + half + 1.1)
+            square("topvia1", outer + 1.3, bottom + half, 0.42)
+
+    # ties below the array
+    plate_tie(x + 2 * UNIT_PITCH + 8.5, y, "out")
+    via(x + UNIT_PITCH + 13.5, y + 0.3, "m4", "m5")
+    drop_down(x + UNIT_PITCH + 13.5, y + 0.3, "pz")
+    centre_y = y + 2 * UNIT_PITCH + half
+    corridor = x + UNIT_PITCH + UNIT_PLATE + gap / 2
+    via(x + 2 * UNIT_PITCH + 0.3, centre_y, "m4", "m5")
+    wire("m4", corridor - WIRE / 2, centre_y, x + 2 * UNIT_PITCH + 0.3, centre_y)
+    drop_down(corridor, centre_y, "in")
+    return x + 5 * UNIT_PITCH + 4.0
+
+
+# devices of the row, as drain, gate, source
+
+N, P = "nmos", "pmos"
+SWITCH = ("0.3u", "0.13u", 1)
+
+INPUT = (P, "390u", "0.6u", 39, "fold", "in", "vdda")
+
+NMOS_ROW = [
+    (N, "0.5u", "0.5u", 1, "in", "frst", "out"),
+    (N, "1u", "0.13u", 1, "in", "pre", "vref1"),
+    (N, "20u", "0.3u", 4, "load", "vcn_f", "fold"),
+    (N, "78u", "2u", 13, "fold", "vbn_f", "fsink"),
+    (N, "160u", "0.13u", 32, "fsink", "pdb", "vssa"),
+    (N, "6u", "2u", 1, "mid", "vbn_f", "fmid"),
+    (N, "4u", "0.13u", 1, "fmid", "pdb", "vssa"),
+    (N, "3u", "0.5u", 1, "out", "qfg", "fout"),
+    (N, "4u", "0.13u", 1, "fout", "pdb", "vssa"),
+    (N, "0.15u", "10u", 1, "qfg", "vcn", "vbq"),
+    (N, *SWITCH, "qfg", "frst", "vbq"),
+    (N, "1.2u", "2u", 1, "vbn", "vbn", "fb1"),
+    (N, *SWITCH, "fb1", "pdb", "vssa"),
+    (N, "1u", "0.13u", 1, "vbn", "frst", "vbn_f"),
+    (N, "0.7u", "4u", 1, "vcn", "vcn", "fb2"),
+    (N, *SWITCH, "fb2", "pdb", "vssa"),
+    (N, "1u", "0.13u", 1, "vcn", "frst", "vcn_f"),
+    (N, "0.4u", "0.5u", 1, "vbq", "vbq", "fb3"),
+    (N, *SWITCH, "fb3", "pdb", "vssa"),
+    (N, *SWITCH, "vbn", "pd", "vssa"),
+    (N, *SWITCH, "vcn", "pd", "vssa"),
+    (N, *SWITCH, "vbq", "pd", "vssa"),
+    ("rppd", "0.5u", "4u", "cz", "out"),
+] + [(N, *SWITCH, f"gate{bit}", f"trim{bit}", "vg_rst") for bit in range(5)]
+
+PMOS_ROW = [
+    (P, "1u", "0.5u", 1, "in", "frstb", "out"),
+    (P, "2u", "0.13u", 1, "in", "preb", "vref1"),
+    (P, "48u", "1.5u", 8, "load", "load", "vdda"),
+    (P, "48u", "1.5u", 8, "mid", "load", "vdda"),
+    (P, "16u", "0.3u", 4, "out", "mid", "vdda"),
+    (P, *SWITCH, "load", "pdb", "vdda"),
+    (P, *SWITCH, "mid", "pdb", "vdda"),
+    (P, *SWITCH, "ibp", "pdb", "vdda"),
+    (P, "4u", "0.13u", 1, "rtop", "pd", "vdda"),
+    (P, "2u", "1u", 1, "ibp", "ibp", "rtop"),
+    (P, "2u", "1u", 1, "vbn", "ibp", "vdda"),
+    (P, "2u", "1u", 1, "vcn", "ibp", "vdda"),
+    (P, "1u", "1u", 1, "vbq", "ibp", "vdda"),
+    (P, "1u", "0.13u", 1, "vbn", "frstb", "vbn_f"),
+    (P, "1u", "0.13u", 1, "vcn", "frstb", "vcn_f"),
+] + [device for bit in range(5) for device in (
+    (P, *SWITCH, f"gate{bit}", f"trimb{bit}", "vg_rst"),
+    (P, *SWITCH, f"gate{bit}", f"trim{bit}", "vdda"))]
+
+FILTERS = [
+    ("vbn_f", (P, "0.15u", "40u", 1, "vbn", "vssa", "vbn_f")),
+    ("vcn_f", (P, "0.15u", "40u", 1, "vcn", "vssa", "vcn_f")),
+]
+
+CAPACITORS = [(70, "vbn_f", "vssa"), (70, "vbn_f", "vssa"), (70, "vcn_f", "vssa"), (60, "mid", "cz"), (10, "mid", "qfg")]
+
+PORTS = ["vdda", "vssa", "in", "out", "pz", "ibp", "vref1", "vg_rst",
+         "trim4", "trim3", "trim2", "trim1", "trim0", "trimb4", "trimb3", "trimb2", "trimb1", "trimb0",
+         "pd", "pdb", "pre", "preb", "frst", "frstb"]
+UPPER_NETS = ["out", "in", "pz", "vg_rst", "gate0", "gate1", "gate2", "gate3", "gate4",
+              "vssa", "vbn_f", "vcn_f", "mid", "cz", "qfg"]
+
+
+# row
+
+x, ring_top = ringed_device(0, INPUT)
+x, nmos_top = row_group(x, "ptap", "vssa", NMOS_ROW)
+x, pmos_top = row_group(x, "ntap", "vdda", PMOS_ROW)
+filter_top = 0
+for body, device in FILTERS:
+    x, height = row_group(x, "ntap", body, [device])
+    filter_top = max(filter_top, height)
+row_top = max(ring_top, nmos_top, pmos_top, filter_top)
+
+# channel
+nets = sorted({drop[3] for drop in drops} | set(PORTS) | {"pz"})
+order = [net for net in UPPER_NETS if net in nets] + [net for net in nets if net not in UPPER_NETS]
+channel_bottom = row_top + 2.0
+track = {net: channel_bottom + (len(order) - 1 - index) * TRACK_PITCH for index, net in enumerate(order)}
+channel_top = channel_bottom + len(order) * TRACK_PITCH
+upper = channel_top + 2.0
+
+# upper tier
+x = resistor_array(upper + 1.84)
+x = unit_array(x + 4.0, upper + 3.0)
+for size, top_net, bottom_net in CAPACITORS:
+    x = capacitor(x, upper + 3.0, size, top_net, bottom_net)
+
+# tracks, drops and port labels
+channel_left = -4.0
+reach = {}
+for side, drop_x, drop_y, net in drops:
+    if side == "below":
+        wire("m2", drop_x, drop_y, drop_x, track[net])
+        via(drop_x, track[net], "m2", "m3")
+    else:
+        wire("m4", drop_x, track[net], drop_x, drop_y)
+        via(drop_x, track[net], "m3", "m4")
+    low, high = reach.get(net, (drop_x, drop_x))
+    reach[net] = (min(low, drop_x), max(high, drop_x))
+for net, (low, high) in reach.items():
+    if net in PORTS:
+        low = channel_left
+    wire("m3", low - 0.19, track[net], high + 0.19, track[net])
+for net in PORTS:
+    top.shapes(layout.layer(*LAYERS["m3_label"])).insert(db.DText(net, db.DTrans(channel_left + 0.3, track[net])))
+
+top.flatten(True)
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+layout.write(OUTPUT)
