@@ -439,8 +439,9 @@ CAPACITORS = [(70, "vbn_f", "vssa"), (70, "vbn_f", "vssa"), (70, "vcn_f", "vssa"
 PORTS = ["vdda", "vssa", "in", "out", "pz", "ibp", "vref1", "vg_rst",
          "trim4", "trim3", "trim2", "trim1", "trim0", "trimb4", "trimb3", "trimb2", "trimb1", "trimb0",
          "pd", "pdb", "pre", "preb", "frst", "frstb"]
-UPPER_NETS = ["out", "in", "pz", "vg_rst", "gate0", "gate1", "gate2", "gate3", "gate4",
-              "vssa", "vbn_f", "vcn_f", "mid", "cz", "qfg"]
+# in runs between the supplies, away from out and pz
+UPPER_NETS = ["out", "vssa", "in", "vdda", "pz", "vg_rst", "gate0", "gate1", "gate2", "gate3", "gate4",
+              "vbn_f", "vcn_f", "mid", "cz", "qfg"]
 
 
 # row
