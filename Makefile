@@ -4,7 +4,7 @@ CORNER ?= tt
 KIT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYCACHE ?= $(or $(TMPDIR),/tmp)/crest-pycache
 
-.PHONY: all test sim bench signoff clean layout
+.PHONY: all test sim bench signoff clean layout layout-png
 
 all: cosim layout
 
@@ -15,6 +15,9 @@ layout: build/gds/csa_core.gds
 build/gds/csa_core.gds: layout/csa_core.py
 	mkdir -p build/gds
 	PYTHONPYCACHEPREFIX=$(PYCACHE) $(KIT_PYTHON) layout/csa_core.py $@
+
+layout-png: build/gds/csa_core.gds
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=doc/csa_core_layout.png
 
 test: all
 	$(PYTHON) -m pytest -q tests
