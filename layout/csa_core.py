@@ -325,12 +325,11 @@ def plate_tie(x, y, net):
     drop_down(x, y - 1.6, net)
 
 
-def capacitor(x, y, size, top_net, bottom_net):
+def capacitor(x, y, size, top_net, bottom_net, ties=(5, 10)):
     place("cmim", {"w": f"{size}u", "l": f"{size}u"}, x + 0.6, y + 0.6)
-    plate_tie(x + 5, y, top_net)
-    via(x + 10, y + 0.3, "m4", "m5")
-    drop_down(x + 10, y + 0.3, bottom_net)
-    return x + size + 1.2 + 4.0
+    plate_tie(x + ties[0], y, top_net)
+    via(x + ties[1], y + 0.3, "m4", "m5")
+    drop_down(x + ties[1], y + 0.3, bottom_net)
 
 
 def unit_array(x, y):
@@ -434,7 +433,15 @@ FILTERS = [
     ("vcn_f", (P, "0.15u", "40u", 1, "vcn", "vssa", "vcn_f")),
 ]
 
-CAPACITORS = [(70, "vbn_f", "vssa"), (70, "vbn_f", "vssa"), (70, "vcn_f", "vssa"), (60, "mid", "cz"), (10, "mid", "qfg")]
+# bias filter and loop capacitors in two rows, as offset from the left, size, nets and ties
+CORRIDOR = 8.0
+LOWER_CAPACITORS = [(0, 70, "vcn_f", "vssa", (5, 10)),
+                    (71.2 + CORRIDOR, 60, "mid", "cz", (5, 10)),
+                    (71.2 + 61.2 + 2 * CORRIDOR, 10, "mid", "qfg", (3, 8))]
+# The upper row reaches the channel down the two corridors of the lower row.
+UPPER_CAPACITORS = [(10, 70, "vbn_f", "vssa", (63.2, 67.2)),
+                    (85.2, 70, "vbn_f", "vssa", (57.2, 61.2))]
+UPPER_ROW = 71.2 + 6.0
 
 PORTS = ["vdda", "vssa", "in", "out", "pz", "ibp", "vref1", "vg_rst",
          "trim4", "trim3", "trim2", "trim1", "trim0", "trimb4", "trimb3", "trimb2", "trimb1", "trimb0",
@@ -466,8 +473,10 @@ upper = channel_top + 2.0
 # upper tier
 x = resistor_array(upper + 1.84)
 x = unit_array(x + 4.0, upper + 3.0)
-for size, top_net, bottom_net in CAPACITORS:
-    x = capacitor(x, upper + 3.0, size, top_net, bottom_net)
+for offset, size, top_net, bottom_net, ties in LOWER_CAPACITORS:
+    capacitor(x + offset, upper + 3.0, size, top_net, bottom_net, ties)
+for offset, size, top_net, bottom_net, ties in UPPER_CAPACITORS:
+    capacitor(x + offset, upper + 3.0 + UPPER_ROW, size, top_net, bottom_net, ties)
 
 # tracks, drops and port labels
 channel_left = -4.0
