@@ -108,6 +108,26 @@ ENC is 468 to 589 e against 350 e (``noise``, every corner), and stays on the pe
 
 The input device's VSG is pinned by the headroom at ff_hot (``in`` at most 0.9 V), so its gm is about 8 mA/V at 800 uA, and the input device alone gives about 300 e. Rf adds about 160 e of channel noise through its minimum width. rd, which is tied to Cd by the pole set, adds about 100 e, and the biquad resistors about 120 e each.
 
+Layout of the charge-sensitive amplifier
+----------------------------------------
+
+Every entry below is from ``signoff run signoff/csa_core.toml`` or ``signoff extract`` on the drawn ``csa_core``.
+
+Well ties too far in the resistor array
+   The 40 um reset-resistor sections had well ties only at their ends, so their middles lay 20.4 um from a tie (LU.a). Columns of ties now stand between the gate groups, with ``vg_rst`` split into three gate plates, and no section lies more than 17 um from a tie.
+
+End dummies counted by LVS
+   The dummy devices at both ends of the resistor array shared their group's gate plate, so they were not fully shorted and LVS counted 168 PMOS against 166. Each dummy has its own gate, contacted to the tie beside it, so all its terminals are on ``out``.
+
+Metal1 space at the filter devices
+   At the end of the 0.15 um filter devices the gate contact pad sat 0.175 um from the enlarged source contact pad (M1.b). The gate contact was raised by 20 nm.
+
+Contacts off grid
+   Centring each row of contacts in the tap strips put 3,040 contacts off the 5 nm grid. The row centres are rounded to 10 nm.
+
+Input coupled to the output
+   The ``in`` track ran beside ``out`` and ``pz``, with 23 fF to ``out`` and 25 fF to ``pz``, and the charge gain error was -3.3% at tt (``csa``, extracted). ``in`` now runs between the vssa and vdda tracks, with 4 fF and 8 fF, and the error is -1.2%.
+
 Sequencer and its co-simulation
 -------------------------------
 
