@@ -77,8 +77,8 @@ xr2        a1 v1 vssa rppd w=1u l=107.26u b=0
 xr3        a1 b1 vssa rppd w=2u l=3.90u b=0
 xc1        a1 vssa cap_cmim w=37.33u l=37.33u
 xc2        v1 b1 cap_cmim w=39.73u l=39.73u
-xload1a    v1 vssa cap_cmim w=64u l=64u          ; dominant pole of the uncompensated amplifier
-xload1b    v1 vssa cap_cmim w=64u l=64u
+xload1a    v1 vssa cap_cmim w=68u l=68u          ; dominant pole of the uncompensated amplifier
+xload1b    v1 vssa cap_cmim w=68u l=68u
 xcb1       b1 vssa cap_cmim w=57.7u l=57.7u         ; lowers the loop gain at crossover, not the amplifier bandwidth
 .ends
 
@@ -91,7 +91,7 @@ xr6        a2 b2 vssa rppd w=1u l=30.86u b=0
 xc3a       a2 vssa cap_cmim w=99.26u l=99.26u
 xc3b       a2 vssa cap_cmim w=99.26u l=99.26u
 xc4        o2 b2 cap_cmim w=61.56u l=61.56u
-xload2     o2 vssa cap_cmim w=70.7u l=70.7u         ; keeps the load capacitive where the output filter turns resistive
+xload2     o2 vssa cap_cmim w=77u l=77u         ; keeps the load capacitive where the output filter turns resistive
 cw_o2      o2 vssa 20f
 
 * output filter, keeps the amp2 noise above the pulse band off out
