@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/crest.toml
 CORNER ?= tt
 
-.PHONY: all test sim bench signoff clean
+.PHONY: all test sim bench signoff crossings clean
 
 all: cosim
 
@@ -19,6 +19,10 @@ bench: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# outside CI, about 30 minutes
+crossings: all
+	crossings/run
 
 clean:
 	rm -rf build

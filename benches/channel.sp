@@ -3,7 +3,7 @@ crest_channel wake-up, gain and pulse shape
 .include $ROOT/spice/shaper.spice
 .include $ROOT/spice/wake_sequencer.spice
 
-.param pdinit=1 clkamp={vddd}
+.param pdinit=1 clkamp={vddd} cdet=10p
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -15,7 +15,7 @@ xdut vdda 0 vddd 0 in out ibias pd clk rst_n trim4 trim3 trim2 trim1 trim0 ready
 iref vext ibias 10u
 
 * detector, leakage drawn out of in
-cdet in 0 10p
+cdet in 0 {cdet}
 ileak in 0 1n
 
 * 100 fc charges 10 us and 110 us after the release
