@@ -10,8 +10,8 @@ from pathlib import Path
 from results_table import read_values
 
 
-def read_benches(config, root):
-    """{row: bench} from a signoff configuration and its includes, rows grouped by bench."""
+def read_rows(config, root):
+    """{row: (bench, about)} from a signoff configuration and its includes, grouped by bench."""
     rows, order = {}, []
 
     def load(path):
@@ -21,64 +21,74 @@ def read_benches(config, root):
             load(name)
         order.extend(bench["name"] for bench in data.get("bench", []))
         for spec in data.get("spec", []):
-            rows[spec["name"]] = spec["figure"].split(".")[0]
+            rows[spec["name"]] = (spec["figure"].split(".")[0], spec.get("about", spec["name"]))
 
     load(config)
     if not rows:
         raise ValueError(f"{config}: no rows")
+    abouts = [about for _, about in rows.values()]
+    if len(set(abouts)) != len(abouts):
+        raise ValueError(f"{config}: two rows share one description")
     rank = {name: number for number, name in enumerate(order)}
-    return dict(sorted(rows.items(), key=lambda item: rank.get(item[1], len(rank))))
+    return dict(sorted(rows.items(), key=lambda item: rank.get(item[1][0], len(rank))))
 
 
 def read_verdicts(path):
-    """Rows of signoff's table.md as (limit, worst, status), in file order."""
+    """{description: (limit, unit, worst or None, status)} from signoff's table.md."""
     lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
-    if len(lines) < 3 or not lines[0].startswith("| Row | Limit | Worst |"):
+    if len(lines) < 3 or not lines[0].startswith("| Row | Limit | Worst | Unit |"):
         raise ValueError(f"{path}: not a signoff row table")
-    verdicts = []
+    verdicts = {}
     for number, line in enumerate(lines[2:], start=3):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != 8:
+        if len(cells) != 8 or not cells[7]:
             raise ValueError(f"{path}:{number}: garbled line")
-        try:
-            worst = float(cells[2])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: worst value {cells[2]!r} is not a number")
-        verdicts.append((cells[1], worst, cells[7]))
+        worst = None
+        if cells[2]:
+            try:
+                worst = float(cells[2])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: worst value {cells[2]!r} is not a number")
+        verdicts[cells[0]] = (cells[1], cells[3], worst, cells[7])
     return verdicts
 
 
-def read_corner(folder):
-    """{row: (limit, unit, worst, status word, netlists)} for one corner's run."""
+def read_corner(folder, rows):
+    """{row: (limit, unit, cell text, netlists)} for one corner's run."""
     values = read_values(folder / "spec" / "values.csv")
     verdicts = read_verdicts(folder / "spec" / "table.md")
-    if len(verdicts) != len(values):
-        raise ValueError(f"{folder}: {len(values)} rows of values but {len(verdicts)} verdicts")
+    names = {about: row for row, (_, about) in rows.items()}
     corner = {}
-    for (row, points), (limit, worst, status) in zip(values.items(), verdicts):
+    for about, (limit, unit, worst, status) in verdicts.items():
+        if about not in names:
+            raise ValueError(f"{folder}: row {about!r} is not in the configuration")
+        row = names[about]
+        points = values.get(row, {})
+        netlists = {netlist for _, _, netlist in points.values()}
+        if worst is None:
+            if points:
+                raise ValueError(f"{folder}: {row} has values but no worst")
+            corner[row] = (limit, unit, status, netlists)
+            continue
         # signoff rounds the worst value in its table, so it must be one of the row's own
         if not any(math.isclose(worst, value, rel_tol=2e-4, abs_tol=1e-9)
                    for value, _, _ in points.values()):
             raise ValueError(f"{folder}: worst {worst} of {row} is none of its values")
-        units = {unit for _, unit, _ in points.values()}
-        netlists = {netlist for _, _, netlist in points.values()}
-        corner[row] = (limit, " ".join(sorted(units)), worst, status.split()[0], netlists)
+        word = status.split()[0] if status.split()[0] in ("met", "missed") else status
+        corner[row] = (limit, unit, f"{worst:.4g} {word}", netlists)
     return corner
 
 
-def render(folder, corners, run, benches):
+def render(folder, corners, run, rows):
     """An RST list-table, one line a row, one column a corner, rows grouped by bench."""
-    results = {name: read_corner(folder / name) for name in corners}
+    results = {name: read_corner(folder / name, rows) for name in corners}
     found = {}
     netlists = set()
     for corner in results.values():
-        for row, (limit, unit, _, _, used) in corner.items():
-            if row not in benches:
-                raise ValueError(f"row {row} is not in the configuration")
+        for row, (limit, unit, _, used) in corner.items():
             found.setdefault(row, (limit, unit))
             netlists |= used
-    rows = {row: found[row] for row in benches if row in found}
-    where = " and ".join(sorted(netlists))
+    where = " and ".join(sorted(netlists)) or "no netlist"
     lines = [
         f"Generated by tools/crossings_table.py from {run}, every figure on the {where}.",
         "",
@@ -91,14 +101,13 @@ def render(folder, corners, run, benches):
         "     - Unit",
     ]
     lines += [f"     - {name}" for name in corners]
-    for row, (limit, unit) in rows.items():
-        lines += [f"   * - ``{benches[row]}``", f"     - ``{row}``", f"     - {limit}", f"     - {unit}"]
+    for row, (bench, _) in rows.items():
+        if row not in found:
+            continue
+        limit, unit = found[row]
+        lines += [f"   * - ``{bench}``", f"     - ``{row}``", f"     - {limit}", f"     - {unit}"]
         for name in corners:
-            if row in results[name]:
-                _, _, worst, status, _ = results[name][row]
-                lines.append(f"     - {worst:.4g} {status}")
-            else:
-                lines.append("     -")
+            lines.append(f"     - {results[name][row][2]}" if row in results[name] else "     -")
     return "\n".join(lines)
 
 
@@ -121,12 +130,12 @@ def main(argv=None):
                         help="NAME=CORNER,CORNER,... for the table between '.. NAME begin' and '.. NAME end'")
     args = parser.parse_args(argv)
     text = args.document.read_text()
-    benches = read_benches(args.config, Path.cwd())
+    rows = read_rows(args.config, Path.cwd())
     for section in args.section:
         name, _, corners = section.partition("=")
         if not name or not corners:
             raise ValueError(f"section {section!r} is not NAME=CORNER,...")
-        text = replace_section(text, name, render(args.folder, corners.split(","), args.run, benches))
+        text = replace_section(text, name, render(args.folder, corners.split(","), args.run, rows))
     args.document.write_text(text)
 
 
