@@ -20,7 +20,7 @@ bench: all
 signoff: all
 	signoff run $(CONFIG)
 
-# outside CI, about 30 minutes
+# outside CI, about 25 minutes
 crossings: all
 	crossings/run
 
