@@ -4,7 +4,7 @@ CORNER ?= tt
 KIT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYCACHE ?= $(or $(TMPDIR),/tmp)/crest-pycache
 
-.PHONY: all test sim bench signoff clean layout layout-png
+.PHONY: all test sim bench signoff crossings clean layout layout-png
 
 all: cosim layout
 
@@ -30,6 +30,10 @@ bench: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# outside CI, about 25 minutes
+crossings: all
+	crossings/run
 
 clean:
 	rm -rf build
