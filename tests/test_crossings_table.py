@@ -58,10 +58,10 @@ def test_row_outside_configuration_fails():
 
 def test_section_replaced_once():
     text = "intro\n.. crossings begin\nold\n.. crossings end\nrest\n"
-    out = crossings_table.replace_section(text, "crossings", "new")
+    out = crossings_table.replace_section(text, "new", ".. crossings begin", ".. crossings end", "\n\n")
     assert out == "intro\n.. crossings begin\n\nnew\n\n.. crossings end\nrest\n"
     with pytest.raises(ValueError):
-        crossings_table.replace_section(text, "detector", "new")
+        crossings_table.replace_section(text, "new", ".. detector begin", ".. detector end", "\n\n")
 
 
 def test_missing_corner_fails():

@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from results_table import read_values
+from results_table import read_values, replace_section
 
 
 def read_rows(config, root):
@@ -111,15 +111,6 @@ def render(folder, corners, run, rows):
     return "\n".join(lines)
 
 
-def replace_section(text, name, table):
-    begin, end = f".. {name} begin", f".. {name} end"
-    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
-        raise ValueError(f"the document must hold one {name} section between its markers")
-    head, rest = text.split(begin)
-    _, tail = rest.split(end)
-    return f"{head}{begin}\n\n{table}\n\n{end}{tail}"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="folder that holds one signoff sim output per corner")
@@ -135,7 +126,8 @@ def main(argv=None):
         name, _, corners = section.partition("=")
         if not name or not corners:
             raise ValueError(f"section {section!r} is not NAME=CORNER,...")
-        text = replace_section(text, name, render(args.folder, corners.split(","), args.run, rows))
+        table = render(args.folder, corners.split(","), args.run, rows)
+        text = replace_section(text, table, f".. {name} begin", f".. {name} end", "\n\n")
     args.document.write_text(text)
 
 

@@ -57,12 +57,13 @@ def render(table, run):
     return "\n".join(lines)
 
 
-def replace_section(text, table):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ValueError("the README must hold one results section between its markers")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return f"{head}{BEGIN}\n{table}\n{END}{tail}"
+def replace_section(text, table, begin=BEGIN, end=END, margin="\n"):
+    """Put table between the one pair of markers in text, margin on either side."""
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ValueError(f"the document must hold one section between '{begin}' and '{end}'")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}{margin}{table}{margin}{end}{tail}"
 
 
 def main(argv=None):
