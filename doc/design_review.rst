@@ -93,22 +93,22 @@ The plan was reviewed before design work, by reading and hand calculation only, 
      - Circuit faults are planted in blocks that stay schematic (a load capacitor of the first shaper amplifier left out). Slips in Cf, Cd or Rf belong to the layout fault.
      - ``[[fault]]`` entries in the signoff configurations
    * - 17
-     - Rf is four 40 um sections with about 0.25 pF of gate, so it acts as an RC line whose corner lies below the shaper band. Its sections give 169 e at tt where a lumped 24 Mohm gives 76 e, the section at ``in`` twice the others.
+     - Rf is four 40 um sections with about 0.25 pF of gate, so it acts as an RC line whose corner lies below the shaper band. Its sections give 169 e at tt where a lumped 24 Mohm gives 76 e, the section at ``in`` twice the others (``noise`` at tt with the schematic ``csa_core``, 2026-12-24).
      - high
      - Not fixed yet. Short Rf copies with a replica-generated ``vg_rst`` are planned with the noise rework, and ENC stays on the pending list.
      - ``noise`` contributions in its log at every corner
    * - 18
-     - The headroom row holds the input device in moderate inversion, because the DC feedback holds the CSA output at the level of ``in``. The input device alone gives 322 e at tt, and about 305 e at its best size under this row.
+     - The headroom row holds the input device in moderate inversion, because the DC feedback holds the CSA output at the level of ``in``. The input device alone gives 322 e at tt (the same run), and about 305 e at its best size under this row (the device study in the plan's Noise section).
      - high
      - Not fixed yet. A floor analysis and the level-shift alternative are evaluated before any rework. ENC stays on the pending list.
      - ``noise`` contributions in its log at every corner
    * - 19
-     - Excess noise around the input device: CSA sink 162 e, sink gate filter 73 e, mirror branch 83, 80 and 57 e, ``vref2`` DC path 63 e and ``vref1`` filter 49 e at tt.
+     - Excess noise around the input device: CSA sink 162 e, sink gate filter 73 e, mirror branch 83, 80 and 58 e, ``vref2`` DC path 63 e and ``vref1`` filter 49 e at tt (the same run).
      - high
      - Not fixed yet. Sink, filters and mirror branch are reworked with the noise rework.
      - ``noise`` contributions in its log at every corner
    * - 20
-     - The shaper follows a 1 mV/fC CSA, so rd, r2, r6 and the two amplifiers give 95, 122, 117, 128 and 123 e at tt. Halving the impedance only takes the shaper from about 300 e to about 200 e.
+     - The shaper follows a 1 mV/fC CSA, so rd, r2, r6 and the two amplifiers give 95, 122, 118, 123 and 129 e at tt (the same run). Halving the impedance only takes the shaper from about 300 e to about 200 e.
      - high
      - Not fixed yet. Lower impedance and larger amplifier pairs are planned with the noise rework.
      - ``noise`` contributions in its log at every corner
