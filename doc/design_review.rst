@@ -98,7 +98,7 @@ The plan was reviewed before design work, by reading and hand calculation only, 
      - Not fixed yet. Short Rf copies with a replica-generated ``vg_rst`` are planned with the noise rework, and ENC stays on the pending list.
      - ``noise`` contributions in its log at every corner
    * - 18
-     - The headroom row holds the input device in moderate inversion, because the DC feedback holds the CSA output at the level of ``in``. The input device alone gives 322 e at tt (the same run), and about 305 e at its best size under this row (the device study in the plan's Noise section).
+     - The headroom row holds the input device in moderate inversion, because the DC feedback holds the CSA output at the level of ``in``. The input device alone gives 322 e at tt (the same run), and about 305 e at its best size under this row (the input-device study in crest-shaper architecture, section Noise).
      - high
      - Not fixed yet. A floor analysis and the level-shift alternative are evaluated before any rework. ENC stays on the pending list.
      - ``noise`` contributions in its log at every corner
