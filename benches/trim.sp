@@ -21,7 +21,7 @@ iref vext ibias 10u
 cdet in 0 10p
 ileak in 0 1n
 
-* 100 fc at 4 us, the charge time and stop time are also set in trim_search.py
+* 100 fc at 4 us, the record runs just over 20 us past it
 vq q 0 pwl(0 1 4u 1 4.005u 0)
 rq q qs 50
 cinj qs in 100f
@@ -48,12 +48,12 @@ rt0 t0 trim0 1k
 cload out 0 2p
 cready ready 0 50f
 
-.save v(out) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.pre_a) v(xdut.frst_a)
+.save v(out) v(q) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.pre_a) v(xdut.frst_a)
 
 .control
 set num_threads=1
 set wr_singlescale
-tran 2n 24u 0 10n
-wrdata trim.txt v(out) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.pre_a) v(xdut.frst_a)
+tran 2n 24.1u 0 10n
+wrdata trim.txt v(out) v(q) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.pre_a) v(xdut.frst_a)
 .endc
 .end

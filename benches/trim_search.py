@@ -10,13 +10,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-from pulse import measure  # noqa: E402
-from trim import BASELINE_WINDOW, HIGHEST, LOWEST, choose_code, tail_area  # noqa: E402
+from pulse import charge_time, measure  # noqa: E402
+from trim import BASELINE_WINDOW, HIGHEST, LOWEST, TAIL_END, choose_code, tail_area  # noqa: E402
 from wrdata import read_columns  # noqa: E402
 
 DECK = ROOT / "benches" / "trim.sp"
-CHARGE = 4e-6
-STOP = CHARGE + 20e-6
 STANDARD_CELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                      r"failed to load|cannot open|no such (vector|command)")
@@ -49,16 +47,18 @@ def simulate(code, folder):
 
     # pins and switches as intended
     record = run / "trim.txt"
+    charge = charge_time(*read_columns(record, 2))
+    stop = charge + TAIL_END
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    pins = [read_columns(record, column, stop=STOP)[1] for column in range(2, 7)]
+    pins = [read_columns(record, column, stop=stop)[1] for column in range(3, 8)]
     seen = int("".join("1" if level[-1] > vddd / 2 else "0" for level in pins), 2)
     if seen != code:
         raise SystemExit(f"trim: the pins carried {seen:05b} in place of {code:05b}")
-    for column, name in ((7, "precharge"), (8, "fast reset")):
-        if read_columns(record, column, stop=STOP)[1].max() > vddd / 2:
+    for column, name in ((8, "precharge"), (9, "fast reset")):
+        if read_columns(record, column, stop=stop)[1].max() > vddd / 2:
             raise SystemExit(f"trim: {name} asserted in the run at code {code:05b}")
 
-    return read_columns(record, 1, stop=STOP)
+    return (*read_columns(record, 1, stop=stop), charge)
 
 
 def main():
@@ -66,14 +66,14 @@ def main():
 
     try:
         # end codes
-        area_low = tail_area(*simulate(LOWEST, folder), CHARGE)
-        area_high = tail_area(*simulate(HIGHEST, folder), CHARGE)
+        area_low = tail_area(*simulate(LOWEST, folder))
+        area_high = tail_area(*simulate(HIGHEST, folder))
         code = choose_code(area_low, area_high)
 
         # chosen code
-        time, out = simulate(code, folder)
-        pulse = measure(time, out, CHARGE, polarity=1, baseline_window=BASELINE_WINDOW)
-        area_trimmed = tail_area(time, out, CHARGE)
+        time, out, charge = simulate(code, folder)
+        pulse = measure(time, out, charge, polarity=1, baseline_window=BASELINE_WINDOW)
+        area_trimmed = tail_area(time, out, charge)
     except ValueError as error:
         raise SystemExit(f"trim: {error}") from None
 

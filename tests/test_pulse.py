@@ -187,3 +187,16 @@ def test_truncated_output_fails(tmp_path):
     run = run_command(path, "--t0", T0, "--tstop", TSTOP)
     assert run.returncode != 0
     assert "truncated" in run.stderr
+
+
+# charge time from the source record
+def test_charge_time_is_the_first_point_below_half():
+    time = np.linspace(0, 10e-6, 1001)
+    source = np.where(time < 4e-6, 1.0, 0.0)
+    assert pulse.charge_time(time, source) == pytest.approx(4e-6)
+
+
+def test_charge_source_without_step_fails():
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(ValueError):
+        pulse.charge_time(time, np.ones_like(time))

@@ -74,6 +74,14 @@ def measure(time, value, t0, polarity=None, baseline_window=None,
                  undershoot_pct=100 * abs(tail))
 
 
+def charge_time(time, source, level=0.5):
+    """First time at which the charge source has stepped below level."""
+    stepped = np.flatnonzero(np.asarray(source, dtype=float) < level)
+    if stepped.size == 0:
+        raise ValueError("the charge source never steps")
+    return float(np.asarray(time, dtype=float)[stepped[0]])
+
+
 def _vertex(x, y, index):
     """Refine a sampled maximum with a parabola through its neighbours."""
     if index == 0 or index == len(x) - 1:

@@ -5,11 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 
-from pulse import measure  # noqa: E402
+from pulse import charge_time, measure  # noqa: E402
 from wrdata import read_columns  # noqa: E402
 
 CASES = ("precharge", "fast_reset", "settle", "active_long", "active_glitch",
@@ -20,23 +18,22 @@ TAIL = 2e-6
 
 def charged_pulse(path):
     """The pulse on out at the step of the charge source."""
-    time, source = read_columns(path, 2)
-    stepped = np.flatnonzero(source < 0.5)
-    if stepped.size == 0:
-        raise SystemExit(f"short_powerdown: no charge in {path.name}")
-    charge = time[stepped[0]]
+    charge = charge_time(*read_columns(path, 2))
     time, out = read_columns(path, 1, stop=charge + TAIL)
     return measure(time, out, charge, polarity=1, baseline_window=WINDOW)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    settled = charged_pulse(folder / "settled.txt")
+    try:
+        settled = charged_pulse(folder / "settled.txt")
+        pulses = {case: charged_pulse(folder / f"{case}.txt") for case in CASES}
+    except ValueError as error:
+        raise SystemExit(f"short_powerdown: {error}") from None
 
     worst_baseline = 0.0
     worst_peak = 0.0
-    for case in CASES:
-        pulse = charged_pulse(folder / f"{case}.txt")
+    for case, pulse in pulses.items():
         baseline_mv = 1e3 * abs(pulse.baseline - settled.baseline)
         peak_pct = 100 * abs(pulse.amplitude - settled.amplitude) / settled.amplitude
         print(f"{case}_baseline_mv = {baseline_mv:.6g}")
