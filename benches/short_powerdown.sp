@@ -38,7 +38,7 @@ rt0 t0 trim0 1k
 cload out 0 2p
 cready ready 0 50f
 
-.save v(out) v(q) v(pd) v(ready)
+.save v(out) v(q)
 
 .control
 set num_threads=1
