@@ -4,7 +4,7 @@ CORNER ?= tt
 KIT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYCACHE ?= $(or $(TMPDIR),/tmp)/crest-pycache
 
-.PHONY: all test sim bench signoff crossings clean layout layout-png
+.PHONY: all test sim bench signoff crossings clean layout layout-png datasheet
 
 all: cosim layout
 
@@ -34,6 +34,22 @@ signoff: all
 # outside CI, about 40 minutes
 crossings: all
 	crossings/run
+
+# The datasheet's table and plots come from the records of a whole signoff
+# run (RUN, its output folder) and the model's ENC sweep, named in LABEL and
+# SWEEP_LABEL. matplotlib is installed into build/ for this target alone.
+RUN ?= build/signoff/crest
+PLOT_VENV := build/plot-venv
+
+$(PLOT_VENV)/bin/python:
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q matplotlib numpy
+
+datasheet: $(PLOT_VENV)/bin/python
+	test -n "$(LABEL)" -a -n "$(SWEEP_LABEL)" || { echo "datasheet: set LABEL and SWEEP_LABEL"; exit 1; }
+	$(PYTHON) tools/datasheet_table.py $(RUN)/spec/values.csv doc/datasheet.rst --run "$(LABEL)"
+	$(PLOT_VENV)/bin/python tools/datasheet_plots.py $(RUN) doc/enc_sweep.csv doc \
+		--label "$(LABEL)" --sweep-label "$(SWEEP_LABEL)"
 
 clean:
 	rm -rf build

@@ -44,7 +44,7 @@ rt0 t0 trim0 1k
 cload out 0 2p
 cready ready 0 50f
 
-.save v(vdda) v(vddd) v(out) v(ready) v(xdut.csa_out) v(xdut.pre_a) v(xdut.frst_a) i(vdda) i(vddd) v(ibias)
+.save v(vdda) v(vddd) v(out) v(ready) v(pd) v(xdut.csa_out) v(xdut.pre_a) v(xdut.frst_a) i(vdda) i(vddd) v(ibias)
 
 .control
 set num_threads=1
@@ -52,7 +52,7 @@ set wr_singlescale
 
 * wake from power-down
 tran 2n 131u 0 10n
-wrdata wake.txt v(out)
+wrdata wake.txt v(out) v(pd) v(xdut.pre_a) v(xdut.frst_a) v(ready)
 meas tran ready_at_100 find v(ready) at=101u
 meas tran p_vdda avg i(vdda) from=101u to=110u
 meas tran p_vddd avg i(vddd) from=101u to=110u

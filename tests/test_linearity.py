@@ -54,3 +54,21 @@ def test_compression_is_not_halved_or_doubled():
 def test_bad_input_fails(charge, peak):
     with pytest.raises(ValueError):
         linearity.inl_percent(charge, peak)
+
+
+def staircase(amplitudes, charge_time=1e-6):
+    time = np.linspace(0, 5e-6, 5001)
+    shape = np.where(time > charge_time, ((time - charge_time) / 0.5e-6) ** 4
+                     * np.exp(4 * (1 - (time - charge_time) / 0.5e-6)), 0.0)
+    return [(time, 0.35 + amplitude * shape) for amplitude in amplitudes]
+
+
+def test_step_amplitudes_recovers_staircase():
+    amplitudes = [0.0, 0.0625, 0.125, 0.25, 0.5]
+    measured = linearity.step_amplitudes(staircase(amplitudes), 1e-6)
+    assert measured == pytest.approx(amplitudes, abs=1e-4)
+
+
+def test_step_amplitudes_needs_three_records():
+    with pytest.raises(ValueError):
+        linearity.step_amplitudes(staircase([0.0, 0.5]), 1e-6)

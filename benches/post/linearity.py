@@ -9,8 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 
-from linearity import inl_percent  # noqa: E402
-from pulse import measure  # noqa: E402
+from linearity import inl_percent, step_amplitudes  # noqa: E402
 from wrdata import read_columns  # noqa: E402
 
 CHARGE_TIME = 1e-6
@@ -23,14 +22,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     records = [read_columns(folder / f"step{step}.txt", 1, stop=STOP) for step in range(STEPS)]
 
-    # the empty step is sampled where the full-scale pulse peaks
-    full = measure(*records[-1], CHARGE_TIME, polarity=1)
-    peaks = [0.0]
-    for time, out in records[1:]:
-        peaks.append(measure(time, out, CHARGE_TIME, polarity=1).amplitude)
-    time, out = records[0]
-    before = time < CHARGE_TIME
-    peaks[0] = float(np.interp(full.peak_time, time, out) - out[before].mean())
+    peaks = step_amplitudes(records, CHARGE_TIME)
 
     charge = STEP_FC * np.arange(STEPS)
     for value, amplitude in zip(charge, peaks):
