@@ -4,7 +4,7 @@ CORNER ?= tt
 KIT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYCACHE ?= $(or $(TMPDIR),/tmp)/crest-pycache
 
-.PHONY: all test sim bench signoff crossings clean layout layout-png
+.PHONY: all test sim bench signoff crossings flow clean layout layout-png
 
 all: cosim layout
 
@@ -34,6 +34,9 @@ signoff: all
 # outside CI, about 40 minutes
 crossings: all
 	crossings/run
+
+flow:
+	flow/run
 
 clean:
 	rm -rf build
