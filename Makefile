@@ -4,7 +4,7 @@ CORNER ?= tt
 KIT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYCACHE ?= $(or $(TMPDIR),/tmp)/crest-pycache
 
-.PHONY: all test sim bench signoff crossings clean layout layout-png datasheet
+.PHONY: all test sim bench signoff crossings flow clean layout layout-png datasheet
 
 all: cosim layout
 
@@ -50,6 +50,10 @@ datasheet: $(PLOT_VENV)/bin/python
 	$(PYTHON) tools/datasheet_table.py $(RUN)/spec/values.csv doc/datasheet.rst --run "$(LABEL)"
 	$(PLOT_VENV)/bin/python tools/datasheet_plots.py $(RUN) doc/enc_sweep.csv doc \
 		--label "$(LABEL)" --sweep-label "$(SWEEP_LABEL)"
+
+# sequencer through the stock OpenROAD flow, about a minute
+flow:
+	flow/run
 
 clean:
 	rm -rf build
