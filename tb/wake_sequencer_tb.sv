@@ -78,13 +78,15 @@ module wake_sequencer_tb;
   // checks
   string test_name = "power-up";
   int test_checks = 0;
-  int test_failures = 0;
+  int test_output_failures = 0;
+  int test_settling_failures = 0;
   int total_checks = 0;
   int failures = 0;
 
-  task automatic fail(input string what);
+  task automatic fail(input string what, input bit settling = 1'b0);
     failures++;
-    test_failures++;
+    if (settling) test_settling_failures++;
+    else test_output_failures++;
     if (failures <= ShownFailures)
       $display("failure at %0.1f ns, %s, %0d edges after release: %s", $realtime, test_name, edges, what);
   endtask
@@ -97,7 +99,7 @@ module wake_sequencer_tb;
       fail($sformatf("fast_reset %b, expected %b", fast_reset, expected_fast_reset()));
     if (ready !== expected_ready()) fail($sformatf("ready %b, expected %b", ready, expected_ready()));
     if (ready === 1'b1 && baseline_error() > SettledVolts)
-      fail($sformatf("ready with out %0.2f mV from baseline", 1.0e3 * baseline_error()));
+      fail($sformatf("ready with out %0.2f mV from baseline", 1.0e3 * baseline_error()), 1'b1);
   endtask
 
   initial begin
@@ -110,18 +112,20 @@ module wake_sequencer_tb;
 
   always @(posedge ready) begin
     if (baseline_error() > SettledVolts)
-      fail($sformatf("ready rose with out %0.2f mV from baseline", 1.0e3 * baseline_error()));
+      fail($sformatf("ready rose with out %0.2f mV from baseline", 1.0e3 * baseline_error()), 1'b1);
   end
 
   // Every test starts and ends at EarlyDrive, so each period in it holds one check.
   task automatic start_test(input string name);
     test_name = name;
     test_checks = 0;
-    test_failures = 0;
+    test_output_failures = 0;
+    test_settling_failures = 0;
   endtask
 
   task automatic end_test();
-    $display("%s: %0d clock checks, %0d failures", test_name, test_checks, test_failures);
+    $display("%s: %0d clock checks, %0d output failures, %0d settling failures", test_name, test_checks,
+             test_output_failures, test_settling_failures);
     total_checks += test_checks;
   endtask
 
