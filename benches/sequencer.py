@@ -43,15 +43,14 @@ def simulate(figure, top, sources):
     run_log = WORK / f"{top}.log"
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=WORK)
     run_log.write_text(result.stdout + result.stderr)
-    name = f"sequencer.{figure}"
-    values = re.findall(rf"(?m)^{re.escape(name)} = (\d+)$", result.stdout)
+    values = re.findall(rf"(?m)^{figure} = (\d+)$", result.stdout)
     if result.returncode != 0 or TROUBLE.search(run_log.read_text()) or len(values) != 1:
         stop(f"{top} did not run to its end", run_log)
 
     for line in result.stdout.splitlines():
-        if not line.startswith(name) and "$finish called" not in line:
+        if not line.startswith(f"{figure} =") and "$finish called" not in line:
             print(line)
-    return name, int(values[0])
+    return figure, int(values[0])
 
 
 def main():

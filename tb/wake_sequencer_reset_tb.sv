@@ -92,7 +92,7 @@ module wake_sequencer_reset_tb;
 
     for (int index = 0; index < Cases; index++)
       $display("%s: %0d checks, %0d unknown outputs", case_name(index), checks, unknown[index]);
-    $display("sequencer.unknown_outputs = %0d", unknown_outputs);
+    $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
 

@@ -239,7 +239,7 @@ module wake_sequencer_tb;
     end_test();
 
     $display("%0d clock checks", total_checks);
-    $display("sequencer.failures = %0d", failures);
+    $display("failures = %0d", failures);
     $finish;
   end
 
