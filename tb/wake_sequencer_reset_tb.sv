@@ -76,9 +76,14 @@ module wake_sequencer_reset_tb;
 
   always @(negedge rst_n) #1.0 check();
 
-  // Every flop starts unknown. Inputs change 30 ns after a rising edge.
+  // Inputs change 30 ns after a rising edge. The test stops if an output is
+  // known before reset, because it could then miss what it counts.
   initial begin
     #(Period + 30.0);
+    for (int index = 0; index < Cases; index++)
+      if (unknown_bits({precharge[index], fast_reset[index], ready[index]}) != 3)
+        $fatal(1, "outputs known before reset, %s", case_name(index));
+
     pd = PdHigh;
     rst_n = 1'b0;
     run(Hold);
