@@ -3,47 +3,31 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
+import deck  # noqa: E402
 from pulse import charge_time, measure  # noqa: E402
 from trim import BASELINE_WINDOW, HIGHEST, LOWEST, TAIL_END, choose_code, tail_area  # noqa: E402
 from wrdata import read_columns  # noqa: E402
 
 DECK = ROOT / "benches" / "trim.sp"
-STANDARD_CELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                     r"failed to load|cannot open|no such (vector|command)")
-
-
-def inline(path):
-    # ngspice does not expand $ROOT, so the project's files are written into the deck
-    text = path.read_text().replace("$ROOT", str(ROOT))
-    return re.sub(r"(?m)^\.include (\S+)\s*$", lambda match: inline(Path(match[1])), text)
 
 
 def simulate(code, folder):
     run = folder / f"code_{code:05b}"
     run.mkdir(exist_ok=True)
-    title, body = inline(DECK).split("\n", 1)
-    body, count = re.subn(r"(?m)^\.param code=\d+$", f".param code={code}", body)
+    body, count = re.subn(r"(?m)^\.param code=\d+$", f".param code={code}", deck.inline(DECK))
     if count != 1:
         raise SystemExit(f"trim: {DECK.name} has no single '.param code=' line")
-    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], STANDARD_CELLS]
-    lines = "".join(f".include {path}\n" for path in includes)
-    (run / "trim.sp").write_text(f"{title}\n{lines}{body}")
-
-    with open(run / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run, stdout=log,
-                              stderr=subprocess.STDOUT)
-    failure = FAILURE.search((run / "ngspice.log").read_text())
-    if done.returncode or failure:
-        reason = failure[0] if failure else f"exit code {done.returncode}"
-        raise SystemExit(f"trim: code {code:05b} failed ({reason}), see {run}/ngspice.log")
+    deck.write(body, run / "trim.sp")
+    try:
+        deck.run(run / "trim.sp")
+    except deck.SimulationError as error:
+        raise SystemExit(f"trim: code {code:05b}: {error}") from None
 
     # pins and switches as intended
     record = run / "trim.txt"

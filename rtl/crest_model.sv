@@ -1,44 +1,51 @@
 `timescale 1ns/1ps
 
 module crest_model #(
-    parameter real Baseline        = 0.370,     // settled out, V
+    parameter real Baseline        = 0.3721,     // settled out at the active operating point, V
 
     // charge amplifier
-    parameter real Cf              = 1.0e-12,   // feedback capacitance seen by the charge, F
-    parameter real LoopGain        = 2000.0,    // open-loop gain against the input capacitance
-    parameter real Rf              = 20.0e6,    // feedback resistance, ohm
-    parameter real CsaRise         = 20.0e-9,   // closed-loop rise time constant, s
-    parameter real Cdet            = 10.0e-12,  // detector capacitance of the transient, F
+    parameter real Cf              = 0.9907e-12, // feedback capacitance seen by the charge, F
+    parameter real LoopGain        = 11.83e3,    // dc open-loop gain
+    parameter real Rf              = 24.43e6,    // ohm
+    parameter real CsaRise         = 14.94e-9,   // closed-loop rise time constant, s
+    parameter real Cdet            = 10.0e-12,   // detector of the transient, F
 
-    // pole-zero network and CR pole
-    parameter real Cd              = 20.0e-12,
-    parameter real Rpz             = 1.0e6,     // at the nominal trim code
-    parameter real Rd              = 7.0e3,     // load of pz, the first biquad's input resistor
+    // pole-zero network into the first biquad
+    parameter real Cd              = 19.81e-12,
+    parameter real Rpz             = 1.218e6,    // at the nominal trim code
+    parameter real Rd              = 6.450e3,    // first biquad input, loads pz
+    parameter real Cpz             = 0.0834e-12, // pz to ground
 
     // biquads and output filter
-    parameter real F1              = 1.0e6,
-    parameter real Q1              = 0.7,
-    parameter real Gain1           = 3.5,
-    parameter real F2              = 1.0e6,
-    parameter real Q2              = 0.7,
-    parameter real Gain2           = 3.5,
-    parameter real OutputTau       = 30.0e-9,
+    parameter real F1              = 5.600e6,
+    parameter real Q1              = 0.3483,
+    parameter real Gain1           = 4.201,
+    parameter real F2              = 0.7966e6,
+    parameter real Q2              = 0.5843,
+    parameter real Gain2           = 2.801,
+    parameter real OutputTau       = 31.56e-9,
 
     // wake-up
-    parameter real HoldLevel       = 0.0,       // out while the channel is held, V
-    parameter real HoldTau         = 100.0e-9,  // approach to the hold level, s
-    parameter real WakeFastShare   = 0.9,       // share of the release step in the fast settling
-    parameter real WakeFastTau     = 300.0e-9,
-    parameter real WakeSlowTau     = 3.0e-6,
+    parameter real PowerDownLevel  = 0.0001,     // V
+    parameter real PrechargeLevel  = 0.3079,     // reached at the end of precharge, V
+    parameter real PrechargeTau    = 0.1953e-6,
+    parameter real FastResetLevel  = 0.3758,     // reached at the end of the fast reset, V
+    parameter real FastResetTau    = 0.0974e-6,
+    parameter real WakeAmplitude1  = 0.1640,     // V, after the release
+    parameter real WakeTau1        = 0.2662e-6,
+    parameter real WakeAmplitude2  = -0.3653,
+    parameter real WakeTau2        = 0.3646e-6,
+    parameter real WakeTau3        = 0.4820e-6,  // takes the rest of the release step
 
     // input-referred noise densities
-    parameter real InputCap        = 2.0e-12,   // amplifier side of the input, F
-    parameter real SeriesWhite     = 1.0e-18,   // V^2/Hz
-    parameter real SeriesFlicker   = 1.0e-12,   // V^2, density times frequency
-    parameter real ParallelWhite   = 1.2e-27,   // A^2/Hz
-    parameter real ParallelFlicker = 0.0,       // A^2
+    parameter real InputCap        = 7.2e-12,    // adds to the detector for the series noise, F
+    parameter real SeriesWhite     = 7.218e-18,  // V^2/Hz
+    parameter real SeriesFlicker   = 7.917e-24,  // V^2, density times frequency
+    parameter real ParallelWhite   = 9.759e-27,  // A^2/Hz
+    parameter real ParallelFlicker = 8.572e-23,  // A^2
 
-    parameter real StepNs          = 1.0
+    parameter real StepNs          = 1.0,
+    parameter int  SubSteps        = 5
 ) (
     input  logic       pd,
     input  logic       precharge,
@@ -61,13 +68,14 @@ module crest_model #(
     return 1.0 / (Cf + (detector + InputCap) / LoopGain);
   endfunction
 
-  // Signal chain state, deviations from the operating point. Set 0 is the
-  // live channel, set 1 a scratch copy that enc() runs its pulse on.
+  // Signal chain state, deviations from the operating point. Set 0 is the live
+  // channel, set 1 a scratch copy on which enc() runs its pulse.
   localparam int Live = 0;
   localparam int Probe = 1;
   real csa_step[2];     // ideal charge amplifier output
-  real csa[2];          // after its rise pole
-  real cd_voltage[2];   // across Cd
+  real csa[2];          // after the rise pole
+  real csa_slope[2];
+  real cd_voltage[2];   // csa minus pz
   real pz[2];
   real biquad1[2], biquad1_slope[2];
   real biquad2[2], biquad2_slope[2];
@@ -75,12 +83,13 @@ module crest_model #(
 
   // wake-up state
   logic held;
-  real  hold_state;
-  real  wake_fast, wake_slow;
+  real  level;
+  real  wake1, wake2, wake3;
 
   function automatic void clear(input int k);
     csa_step[k] = 0.0;
     csa[k] = 0.0;
+    csa_slope[k] = 0.0;
     cd_voltage[k] = 0.0;
     pz[k] = 0.0;
     biquad1[k] = 0.0;
@@ -90,16 +99,17 @@ module crest_model #(
     shaped[k] = 0.0;
   endfunction
 
-  // one step of the chain, semi-implicit Euler on each section
+  // one semi-implicit Euler step of the chain
   function automatic void advance(input int k, input real dt, input real rpz);
     real w1, w2;
 
-    // charge amplifier: Q/Cf decaying with Rf x Cf, then its rise pole
+    // charge amplifier, Q/Cf decaying with Rf x Cf, then the rise pole
     csa_step[k] -= dt * csa_step[k] / (Rf * Cf);
-    csa[k]      += dt * (csa_step[k] - csa[k]) / CsaRise;
+    csa_slope[k] = (csa_step[k] - csa[k]) / CsaRise;
+    csa[k]      += dt * csa_slope[k];
 
-    // Cd parallel to Rpz, into Rd
-    cd_voltage[k] += dt * ((csa[k] - cd_voltage[k]) / Rd - cd_voltage[k] / rpz) / Cd;
+    // Cd parallel to Rpz from csa to pz, Rd and Cpz from pz to ground
+    cd_voltage[k] += dt * (pz[k] / Rd - cd_voltage[k] / rpz + Cpz * csa_slope[k]) / (Cd + Cpz);
     pz[k]          = csa[k] - cd_voltage[k];
 
     // inverting biquads, y'' = w^2 (-G x - y) - (w/Q) y'
@@ -117,77 +127,82 @@ module crest_model #(
   initial begin
     clear(Live);
     clear(Probe);
-    hold_state = HoldLevel;
-    wake_fast = 0.0;
-    wake_slow = 0.0;
     held = 1'b1;
-    out = HoldLevel;
+    level = PowerDownLevel;
+    wake1 = 0.0;
+    wake2 = 0.0;
+    wake3 = 0.0;
+    out = PowerDownLevel;
   end
 
   task automatic charge(input real coulomb);
     if (!held) csa_step[Live] += charge_gain(Cdet) * coulomb;
   endtask
 
+  // hold phases
   always #(StepNs) begin
-    if (pd || precharge || fast_reset) begin
+    if (pd) begin
       held = 1'b1;
       clear(Live);
-      hold_state += Step * (HoldLevel - hold_state) / HoldTau;
-      out = hold_state;
+      level = PowerDownLevel;
+    end else if (precharge) begin
+      held = 1'b1;
+      clear(Live);
+      level += Step * (PrechargeLevel - level) / PrechargeTau;
+    end else if (fast_reset) begin
+      held = 1'b1;
+      clear(Live);
+      level += Step * (FastResetLevel - level) / FastResetTau;
+
+    // release, the step from the hold level settles in three parts
     end else begin
-      // release: the step from the hold level settles in two parts
       if (held) begin
-        wake_fast = WakeFastShare * (hold_state - Baseline);
-        wake_slow = (1.0 - WakeFastShare) * (hold_state - Baseline);
+        wake1 = WakeAmplitude1;
+        wake2 = WakeAmplitude2;
+        wake3 = level - Baseline - WakeAmplitude1 - WakeAmplitude2;
         held = 1'b0;
       end
-      wake_fast -= Step * wake_fast / WakeFastTau;
-      wake_slow -= Step * wake_slow / WakeSlowTau;
-      hold_state = Baseline + wake_fast + wake_slow;
-
-      advance(Live, Step, pole_zero_resistance(trim));
-      out = hold_state + shaped[Live];
+      wake1 -= Step * wake1 / WakeTau1;
+      wake2 -= Step * wake2 / WakeTau2;
+      wake3 -= Step * wake3 / WakeTau3;
+      level = Baseline + wake1 + wake2 + wake3;
+      repeat (SubSteps) advance(Live, Step / SubSteps, pole_zero_resistance(trim));
     end
+    out = level + shaped[Live];
   end
 
-  // Magnitude of the transfer from input current to out at f, in V/A.
+  // magnitude of the transfer from input current to out, V/A
   function automatic real transimpedance(input real f, input real detector);
-    real s, gain, rpz, tau_zero, tau_pole, k, w1, w2, x1, x2, magnitude;
+    real s, rpz, magnitude, x1, x2;
     s = 2.0 * Pi * f;
-    gain = charge_gain(detector);
     rpz = pole_zero_resistance(trim);
-    tau_zero = rpz * Cd;
-    tau_pole = Cd * rpz * Rd / (rpz + Rd);
-    k = Rd / (rpz + Rd);
-    w1 = 2.0 * Pi * F1;
-    w2 = 2.0 * Pi * F2;
-    x1 = s / w1;
-    x2 = s / w2;
-    magnitude = gain * Rf * Cf / $sqrt(1.0 + (s * Rf * Cf) ** 2);
+    x1 = f / F1;
+    x2 = f / F2;
+    magnitude = charge_gain(detector) * Rf * Cf / $sqrt(1.0 + (s * Rf * Cf) ** 2);
     magnitude /= $sqrt(1.0 + (s * CsaRise) ** 2);
-    magnitude *= k * $sqrt((1.0 + (s * tau_zero) ** 2) / (1.0 + (s * tau_pole) ** 2));
+    magnitude *= $sqrt((1.0 + (s * rpz * Cd) ** 2)
+                       / ((1.0 + rpz / Rd) ** 2 + (s * rpz * (Cd + Cpz)) ** 2));
     magnitude *= Gain1 / $sqrt((1.0 - x1 * x1) ** 2 + (x1 / Q1) ** 2);
     magnitude *= Gain2 / $sqrt((1.0 - x2 * x2) ** 2 + (x2 / Q2) ** 2);
     magnitude /= $sqrt(1.0 + (s * OutputTau) ** 2);
     return magnitude;
   endfunction
 
-  // peak of the response to one coulomb, on the same equations at 1 ns
+  // peak of the response to one coulomb, on the same equations
   function automatic real peak_per_coulomb(input real detector);
     real peak;
     clear(Probe);
     csa_step[Probe] = charge_gain(detector);
     peak = 0.0;
-    for (int n = 0; n < 5000; n++) begin
-      advance(Probe, 1.0e-9, pole_zero_resistance(trim));
+    for (int n = 0; n < 5000 * SubSteps; n++) begin
+      advance(Probe, 1.0e-9 / SubSteps, pole_zero_resistance(trim));
       if (shaped[Probe] > peak) peak = shaped[Probe];
     end
     return peak;
   endfunction
 
   function automatic real enc(input real cdet_farad);
-    real f, df, w, total, series, parallel, h, power, ctotal;
-    ctotal = cdet_farad + InputCap;
+    real f, df, w, series, parallel, h, power;
     power = 0.0;
 
     // 100 Hz to 100 MHz, 20 points a decade
@@ -195,7 +210,7 @@ module crest_model #(
       f = 100.0 * 10.0 ** ((n + 0.5) / 20.0);
       df = 100.0 * (10.0 ** ((n + 1) / 20.0) - 10.0 ** (n / 20.0));
       w = 2.0 * Pi * f;
-      series = (SeriesWhite + SeriesFlicker / f) * (w * ctotal) ** 2;
+      series = (SeriesWhite + SeriesFlicker / f) * (w * (cdet_farad + InputCap)) ** 2;
       parallel = ParallelWhite + ParallelFlicker / f;
       h = transimpedance(f, cdet_farad);
       power += h * h * (series + parallel) * df;

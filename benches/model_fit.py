@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+"""Fit crest_model to the transistor channel at the run's corner and compare the 100 fC peak."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import deck  # noqa: E402
+import fit  # noqa: E402
+import model_run  # noqa: E402
+import noise  # noqa: E402
+from pulse import charge_time, measure  # noqa: E402
+from wrdata import read_columns  # noqa: E402
+
+DECKS = ["model_small.sp", "model_pulse.sp"]
+INJECTION = 100e-15
+CHARGE = 100e-15
+DETECTOR = 10e-12
+NOISE_RECORDS = {2e-12: "noise_2p.txt", 10e-12: "noise_10p.txt", 20e-12: "noise_20p.txt"}
+CD_UNITS = 20
+PULSE_STOP = 25e-6
+WINDOW = 1e-6
+NOISE_STOP = 100e6
+WAKE_MODES = 3
+
+# fitting bands, where each block shapes the pulse
+CSA_BAND = (100, 10e6)
+POLE_ZERO_BAND = (100, 10e6)
+BIQUAD_BAND = (1e3, 3e6)
+OUTPUT_BAND = (10e3, 10e6)
+NOISE_BAND = (1e3, 10e6)
+LOOP_GAIN_FREQUENCY = 100e3
+
+
+def operating_point(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if match:
+            values[match[1]] = float(match[2])
+    if "v(out)" not in values:
+        raise fit.FitError(f"{path}: no v(out)")
+    return values
+
+
+def falls(time, control, level, after):
+    below = np.flatnonzero((control < level) & (time > after))
+    if below.size == 0:
+        raise fit.FitError("a wake control never falls")
+    return float(time[below[0]])
+
+
+def fit_blocks(folder):
+    record = folder / "ac.txt"
+    frequency, csa = fit.read_complex(record, 0)
+    pz, first, second, out = (fit.read_complex(record, pair)[1] for pair in range(1, 5))
+
+    # charge amplifier, per coulomb drawn out of in
+    current = -INJECTION * 2j * np.pi * frequency
+    transresistance, tau_f, rise = fit.two_poles(frequency, csa / current, CSA_BAND)
+    charge_gain = transresistance / tau_f
+
+    # pz/csa = (1 + s Rpz Cd) / (1 + Rpz/Rd + s Rpz (Cd + Cpz))
+    k0, tau_zero, tau_pole = fit.lead_lag(frequency, pz / csa, POLE_ZERO_BAND)
+
+    biquads = [fit.second_order(frequency, first / pz, BIQUAD_BAND),
+               fit.second_order(frequency, second / first, BIQUAD_BAND)]
+    if any(biquad.gain >= 0 for biquad in biquads):
+        raise fit.FitError("a biquad fitted without its inversion")
+    _, output_tau = fit.first_order(frequency, out / second, OUTPUT_BAND)
+
+    # noise at three detector capacitances, referred to the input current
+    currents, gains, charge_gains = {}, {}, {}
+    for detector, name in NOISE_RECORDS.items():
+        frequency, output = read_columns(folder / name, 1, stop=NOISE_STOP)
+        _, referred = read_columns(folder / name, 2, stop=NOISE_STOP)
+        currents[detector] = referred * INJECTION * 2 * np.pi * frequency
+        gains[detector] = output / currents[detector]
+        at = np.argmin(np.abs(frequency - LOOP_GAIN_FREQUENCY))
+        charge_gains[detector] = gains[detector][at]
+    split = fit.noise_split(frequency, currents, gains, NOISE_BAND)
+
+    # 1/gain = Cf + (Cdet + InputCap) / LoopGain
+    slope = np.polyfit(list(charge_gains), [1 / gain for gain in charge_gains.values()], 1)[0]
+    slope *= charge_gains[DETECTOR] / charge_gain
+    if not slope > 0:
+        raise fit.FitError("the charge gain does not fall with the detector capacitance")
+    loop_gain = 1 / slope
+    cf = 1 / charge_gain - (DETECTOR + split.input_cap) / loop_gain
+
+    cd = CD_UNITS * cf
+    rpz = tau_zero / cd
+    rd = rpz * k0 / (1 - k0)
+    cpz = tau_pole * (rpz + rd) / (rpz * rd) - cd
+
+    baseline = operating_point(folder / "operating.txt")["v(out)"]
+
+    return {
+        "Baseline": baseline,
+        "Cf": cf,
+        "LoopGain": loop_gain,
+        "Rf": tau_f / cf,
+        "CsaRise": rise,
+        "Cdet": DETECTOR,
+        "Cd": cd,
+        "Rpz": rpz,
+        "Rd": rd,
+        "Cpz": cpz,
+        "F1": biquads[0].f0,
+        "Q1": biquads[0].q,
+        "Gain1": -biquads[0].gain,
+        "F2": biquads[1].f0,
+        "Q2": biquads[1].q,
+        "Gain2": -biquads[1].gain,
+        "OutputTau": output_tau,
+        "InputCap": split.input_cap,
+        "SeriesWhite": split.series_white,
+        "SeriesFlicker": split.series_flicker,
+        "ParallelWhite": split.parallel_white,
+        "ParallelFlicker": split.parallel_flicker,
+    }
+
+
+def fit_wake(time, out, edges, charge, baseline):
+    """Hold levels and settling of out, from the wake run before its charge."""
+    release, precharge_end, fast_reset_end = edges
+    parameters = {"PowerDownLevel": float(out[time < release].mean())}
+
+    start = release
+    for name, end in (("Precharge", precharge_end), ("FastReset", fast_reset_end)):
+        phase = (time >= start) & (time <= end)
+        level = float(np.interp(end, time, out))
+        [(_, tau)] = fit.exponentials(time[phase], out[phase] - level, 1)
+        parameters[f"{name}Level"] = level
+        parameters[f"{name}Tau"] = tau
+        start = end
+
+    settling = (time >= fast_reset_end) & (time < charge - WINDOW / 5)
+    modes = fit.exponentials(time[settling], out[settling] - baseline, WAKE_MODES,
+                             shortest=20e-9, longest=50e-6, grid=30)
+    for number, (amplitude, tau) in enumerate(modes, start=1):
+        if number < WAKE_MODES:
+            parameters[f"WakeAmplitude{number}"] = amplitude
+        parameters[f"WakeTau{number}"] = tau
+    fitted = sum(amplitude * np.exp(-(time[settling] - fast_reset_end) / tau)
+                 for amplitude, tau in modes)
+    residual = float(np.max(np.abs(fitted - (out[settling] - baseline))))
+    return parameters, residual
+
+
+def run_model(parameters, edges, charge, folder):
+    release, precharge_end, fast_reset_end = (1e9 * edge for edge in edges)
+    body = (
+        "  initial begin\n"
+        f"    #({release:.3f}) pd = 1'b0;\n"
+        f"    #({precharge_end - release:.3f}) precharge = 1'b0;\n"
+        f"    #({fast_reset_end - precharge_end:.3f}) fast_reset = 1'b0;\n"
+        f"    #({1e9 * charge - fast_reset_end:.3f}) dut.charge({CHARGE:.6g});\n"
+        f"    #({1e9 * (PULSE_STOP - charge):.3f});\n"
+        f"    $display(\"enc_10p = %.6g\", dut.enc({DETECTOR:.6g}));\n"
+        "    $finish;\n"
+        "  end\n\n"
+        "  initial begin\n"
+        "    #0.5;\n"
+        "    forever begin\n"
+        "      $display(\"%.6e %.9e\", $realtime * 1.0e-9, out);\n"
+        "      #1;\n"
+        "    end\n"
+        "  end\n"
+    )
+    lines = model_run.simulate(parameters, body, folder, "model_pulse_bench").splitlines()
+    records = [line.split() for line in lines if re.fullmatch(r"\S+ \S+", line)]
+    enc = [line for line in lines if line.startswith("enc_10p = ")]
+    if len(records) < 1000 or len(enc) != 1:
+        raise model_run.ModelError("the model run printed no record or no ENC")
+    data = np.array(records, dtype=float)
+    (folder / "model_pulse.txt").write_text("\n".join(lines) + "\n")
+    return data[:, 0], data[:, 1], float(enc[0].split("=")[1])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+
+    try:
+        for name in DECKS:
+            deck.write(deck.inline(ROOT / "benches" / name), folder / name)
+            deck.run(folder / name)
+    except deck.SimulationError as error:
+        raise SystemExit(f"model: {error}") from None
+
+    try:
+        parameters = fit_blocks(folder)
+
+        record = folder / "pulse.txt"
+        time, out = read_columns(record, 1, stop=PULSE_STOP)
+        charge = charge_time(*read_columns(record, 2))
+        release = falls(time, read_columns(record, 3)[1], vddd / 2, 0.0)
+        precharge_end = falls(time, read_columns(record, 4)[1], vddd / 2, release)
+        fast_reset_end = falls(time, read_columns(record, 5)[1], vddd / 2, precharge_end)
+        edges = (release, precharge_end, fast_reset_end)
+        wake, wake_residual = fit_wake(time, out, edges, charge, parameters["Baseline"])
+        parameters.update(wake)
+        model_run.write_parameters(parameters, folder / "parameters.txt")
+
+        transistor = measure(time, out, charge, polarity=1, baseline_window=WINDOW)
+        model_time, model_out, model_enc = run_model(parameters, edges, charge, folder)
+        model = measure(model_time, model_out, charge, polarity=1, baseline_window=WINDOW)
+        error = fit.peak_error_pct(model.amplitude, transistor.amplitude)
+
+        # ENC straight from the 10 pF noise record, on the transistor pulse
+        rms, enc = noise.measure(folder / NOISE_RECORDS[DETECTOR], NOISE_STOP,
+                                 transistor.amplitude / CHARGE)
+    except (ValueError, model_run.ModelError) as failure:
+        raise SystemExit(f"model: {failure}") from None
+
+    figures = {
+        "peak_error_pct": error,
+        "transistor_peak_mv": 1e3 * transistor.amplitude,
+        "model_peak_mv": 1e3 * model.amplitude,
+        "transistor_peaking_ns": 1e9 * transistor.peaking_time,
+        "model_peaking_ns": 1e9 * model.peaking_time,
+        "baseline_mv": 1e3 * parameters["Baseline"],
+        "cf_pf": 1e12 * parameters["Cf"],
+        "loop_gain": parameters["LoopGain"],
+        "rf_mohm": 1e-6 * parameters["Rf"],
+        "csa_rise_ns": 1e9 * parameters["CsaRise"],
+        "cd_pf": 1e12 * parameters["Cd"],
+        "rpz_kohm": 1e-3 * parameters["Rpz"],
+        "rd_kohm": 1e-3 * parameters["Rd"],
+        "cpz_pf": 1e12 * parameters["Cpz"],
+        "first_f0_khz": 1e-3 * parameters["F1"],
+        "first_q": parameters["Q1"],
+        "first_gain": parameters["Gain1"],
+        "second_f0_khz": 1e-3 * parameters["F2"],
+        "second_q": parameters["Q2"],
+        "second_gain": parameters["Gain2"],
+        "output_tau_ns": 1e9 * parameters["OutputTau"],
+        "wake_fit_residual_mv": 1e3 * wake_residual,
+        "input_cap_pf": 1e12 * parameters["InputCap"],
+        "series_white_nv": 1e9 * parameters["SeriesWhite"] ** 0.5,
+        "series_flicker_nv": 1e9 * parameters["SeriesFlicker"] ** 0.5,
+        "parallel_white_fa": 1e15 * parameters["ParallelWhite"] ** 0.5,
+        "parallel_flicker_fa": 1e15 * parameters["ParallelFlicker"] ** 0.5,
+        "model_enc_10p_e": model_enc,
+        "transistor_enc_10p_e": enc,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
