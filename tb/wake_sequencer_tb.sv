@@ -82,6 +82,7 @@ module wake_sequencer_tb;
   int test_settling_failures = 0;
   int total_checks = 0;
   int failures = 0;
+  real worst_ready_error = 0.0;
 
   task automatic fail(input string what, input bit settling = 1'b0);
     failures++;
@@ -98,6 +99,7 @@ module wake_sequencer_tb;
     if (fast_reset !== expected_fast_reset())
       fail($sformatf("fast_reset %b, expected %b", fast_reset, expected_fast_reset()));
     if (ready !== expected_ready()) fail($sformatf("ready %b, expected %b", ready, expected_ready()));
+    if (ready === 1'b1 && baseline_error() > worst_ready_error) worst_ready_error = baseline_error();
     if (ready === 1'b1 && baseline_error() > SettledVolts)
       fail($sformatf("ready with out %0.2f mV from baseline", 1.0e3 * baseline_error()), 1'b1);
   endtask
@@ -111,6 +113,7 @@ module wake_sequencer_tb;
   end
 
   always @(posedge ready) begin
+    if (baseline_error() > worst_ready_error) worst_ready_error = baseline_error();
     if (baseline_error() > SettledVolts)
       fail($sformatf("ready rose with out %0.2f mV from baseline", 1.0e3 * baseline_error()), 1'b1);
   end
@@ -238,7 +241,8 @@ module wake_sequencer_tb;
     run(Wake);
     end_test();
 
-    $display("%0d clock checks", total_checks);
+    $display("%0d clock checks, out at most %0.3f mV from baseline while ready", total_checks,
+             1.0e3 * worst_ready_error);
     $display("failures = %0d", failures);
     $finish;
   end
