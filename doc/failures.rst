@@ -146,6 +146,27 @@ No reset at the operating point
 Co-simulation library built under the wrong name
    vlnggen names its output after the first Verilog source, which was the wrapper. The wrapper is linked as the first source, and the make rule checks that the library exists, because vlnggen exits 0 when Verilator fails.
 
+Model wake-up slower than the channel
+   A first estimate of the model's wake-up (one slow settling of 3 us) left ``out`` 19.4 mV from its baseline when ``ready`` rose at 6.0 us, and the sequencer testbench counted 946 settling failures. The model now takes its wake-up from the transistor channel at each corner, which leaves at most 1.8 mV while ``ready`` is high (``sequencer``, with the tt fit). The sequencer's timing was kept.
+
+Reset missed at time zero in Icarus
+   A reset applied by declaration initialisers at time zero was missed by the flops, so every output read X at the first check of the reset test. The testbenches now assert ``rst_n`` and ``pd`` 30 ns after time zero.
+
+Stock flow
+----------
+
+Output load read in picofarads
+   ``set_load 10`` was meant as 10 fF, but the kit's Liberty counts capacitance in pF. The outputs missed setup by 34 ns and timing-driven global placement stopped with RSZ-2008. The SDC now sets 0.01.
+
+Flow files written into its installation
+   ``make -C`` on the flow's own folder made that folder the working directory, and the parasitic extraction of the final report wrote a file there. flow/run calls the flow's Makefile with ``-f`` from its own work folder under build/.
+
+Report redirect refused
+   OpenROAD stopped with UTL-0102 when a report was captured into a string inside a redirect to a file. The string reports are now captured first.
+
+Clock tree dummy load read as unannotated
+   The parasitic annotation report lists the dummy load of the clock tree, whose pin has no net. Only drivers whose net has loads are counted.
+
 Measurement
 -----------
 
