@@ -92,23 +92,23 @@ def linearity(run, path, label):
 
 def read_sweep(path):
     """ENC sweep as {corner: ([cdet_pf], [enc_e])}, from the sweep's CSV."""
-    sweep = {}
     with open(path, newline="") as handle:
         lines = [line for line in handle if not line.startswith("#")]
     reader = csv.DictReader(lines)
-    if not reader.fieldnames or not {"corner", "cdet_pf", "enc_e"} <= set(reader.fieldnames):
-        raise ValueError(f"{path}: needs the columns corner, cdet_pf and enc_e")
+    columns = ["cdet_pf"] + [f"enc_{corner}_e" for corner in CORNERS]
+    if not reader.fieldnames or not set(columns) <= set(reader.fieldnames):
+        raise ValueError(f"{path}: needs the columns {', '.join(columns)}")
+    sweep = {corner: ([], []) for corner in CORNERS}
     for number, record in enumerate(reader, start=2):
         try:
-            cdet, enc = float(record["cdet_pf"]), float(record["enc_e"])
+            cdet = float(record["cdet_pf"])
+            for corner in CORNERS:
+                sweep[corner][1].append(float(record[f"enc_{corner}_e"]))
+                sweep[corner][0].append(cdet)
         except (TypeError, ValueError):
             raise ValueError(f"{path}:{number}: garbled line") from None
-        points = sweep.setdefault(record["corner"], ([], []))
-        points[0].append(cdet)
-        points[1].append(enc)
-    missing = [corner for corner in CORNERS if corner not in sweep]
-    if missing:
-        raise ValueError(f"{path}: no points for {', '.join(missing)}")
+    if not sweep["tt"][0]:
+        raise ValueError(f"{path}: no points")
     return sweep
 
 
@@ -127,7 +127,7 @@ def enc_against_cdet(sweep_path, noise_csv, path, label):
         if corner in measured:
             axes.plot([10], [measured[corner]], "s", color=COLOURS[corner], markerfacecolor="none",
                       label=f"{corner} .noise, extracted core")
-    axes.axhline(350, color="grey", linestyle="--", linewidth=0.8)
+    axes.axhline(350, color="grey", linestyle="--", linewidth=0.8, label="limit at 10 pF")
     axes.set_xlabel("detector capacitance (pF)")
     axes.set_ylabel("ENC (e rms)")
     axes.set_title(f"ENC with 1 nA leakage ({label})", fontsize=9)
