@@ -4,7 +4,7 @@ CORNER ?= tt
 KIT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYCACHE ?= $(or $(TMPDIR),/tmp)/crest-pycache
 
-.PHONY: all test sim bench signoff crossings clean layout layout-png
+.PHONY: all test sim bench signoff crossings enc-sweep clean layout layout-png
 
 all: cosim layout
 
@@ -34,6 +34,16 @@ signoff: all
 # outside CI, about 40 minutes
 crossings: all
 	crossings/run
+
+# outside CI, about 8 minutes; the table is written whatever a corner's verdict
+ENC_CORNERS := tt ss_cold ff_hot
+enc-sweep: all
+	status=0; \
+	for corner in $(ENC_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --out build/enc_sweep/$$corner || status=1; \
+	done; \
+	$(PYTHON) tools/enc_sweep.py build/enc_sweep $(ENC_CORNERS) --rst doc/enc_sweep.rst \
+		--csv doc/enc_sweep.csv && exit $$status
 
 clean:
 	rm -rf build

@@ -27,15 +27,30 @@ CD_UNITS = 20
 PULSE_STOP = 25e-6
 WINDOW = 1e-6
 NOISE_STOP = 100e6
-WAKE_MODES = 3
+WAKE_ORDER = 3
 
 # fitting bands, where each block shapes the pulse
 CSA_BAND = (100, 10e6)
 POLE_ZERO_BAND = (100, 10e6)
 BIQUAD_BAND = (1e3, 3e6)
 OUTPUT_BAND = (10e3, 10e6)
+FIRST_BAND = (100, 3e6)
+SECOND_BAND = (1e3, 3e6)
 NOISE_BAND = (1e3, 10e6)
 LOOP_GAIN_FREQUENCY = 100e3
+
+
+def biquad(s, gain, f0, q):
+    w = 2 * np.pi * f0
+    return -gain / (1 + s / (w * q) + (s / w) ** 2)
+
+
+def first_stage(s, k0, tau_zero, tau_pole, gain, f0, q):
+    return k0 * (1 + s * tau_zero) / (1 + s * tau_pole) * biquad(s, gain, f0, q)
+
+
+def second_stage(s, gain, f0, q, tau):
+    return biquad(s, gain, f0, q) / (1 + s * tau)
 
 
 def operating_point(path):
@@ -62,18 +77,29 @@ def fit_blocks(folder):
     pz, first, second, out = (fit.read_complex(record, pair)[1] for pair in range(1, 5))
 
     # charge amplifier, per coulomb drawn out of in
-    current = -INJECTION * 2j * np.pi * frequency
+    s = 2j * np.pi * frequency
+    current = -INJECTION * s
     transresistance, tau_f, rise = fit.two_poles(frequency, csa / current, CSA_BAND)
     charge_gain = transresistance / tau_f
+    csa_model = current * transresistance / ((1 + s * tau_f) * (1 + s * rise))
 
-    # pz/csa = (1 + s Rpz Cd) / (1 + Rpz/Rd + s Rpz (Cd + Cpz))
+    # each block alone first
     k0, tau_zero, tau_pole = fit.lead_lag(frequency, pz / csa, POLE_ZERO_BAND)
-
     biquads = [fit.second_order(frequency, first / pz, BIQUAD_BAND),
                fit.second_order(frequency, second / first, BIQUAD_BAND)]
     if any(biquad.gain >= 0 for biquad in biquads):
         raise fit.FitError("a biquad fitted without its inversion")
     _, output_tau = fit.first_order(frequency, out / second, OUTPUT_BAND)
+
+    # The first biquad loads pz, so the pole-zero network and the CR pole are
+    # refined together with it against the fitted charge amplifier, and the
+    # output RC with the second biquad.
+    first = fit.refine(first_stage, [k0, tau_zero, tau_pole, -biquads[0].gain, biquads[0].f0,
+                                     biquads[0].q], frequency, first / csa_model, FIRST_BAND)
+    k0, tau_zero, tau_pole, gain1, f1, q1 = first
+    second = fit.refine(second_stage, [-biquads[1].gain, biquads[1].f0, biquads[1].q, output_tau],
+                        frequency, out / (csa_model * first_stage(s, *first)), SECOND_BAND)
+    gain2, f2, q2, output_tau = second
 
     # noise at three detector capacitances, referred to the input current
     currents, gains, charge_gains = {}, {}, {}
@@ -94,14 +120,15 @@ def fit_blocks(folder):
     loop_gain = 1 / slope
     cf = 1 / charge_gain - (DETECTOR + split.input_cap) / loop_gain
 
+    # k0 = Rd / (Rd + Rpz), zero at Rpz x Cd
     cd = CD_UNITS * cf
     rpz = tau_zero / cd
     rd = rpz * k0 / (1 - k0)
-    cpz = tau_pole * (rpz + rd) / (rpz * rd) - cd
 
     baseline = operating_point(folder / "operating.txt")["v(out)"]
 
-    return {
+    gain_ratios = {detector: gain / charge_gains[DETECTOR] for detector, gain in charge_gains.items()}
+    return gain_ratios, {
         "Baseline": baseline,
         "Cf": cf,
         "LoopGain": loop_gain,
@@ -111,13 +138,13 @@ def fit_blocks(folder):
         "Cd": cd,
         "Rpz": rpz,
         "Rd": rd,
-        "Cpz": cpz,
-        "F1": biquads[0].f0,
-        "Q1": biquads[0].q,
-        "Gain1": -biquads[0].gain,
-        "F2": biquads[1].f0,
-        "Q2": biquads[1].q,
-        "Gain2": -biquads[1].gain,
+        "CrTau": tau_pole,
+        "F1": f1,
+        "Q1": q1,
+        "Gain1": gain1,
+        "F2": f2,
+        "Q2": q2,
+        "Gain2": gain2,
         "OutputTau": output_tau,
         "InputCap": split.input_cap,
         "SeriesWhite": split.series_white,
@@ -130,27 +157,24 @@ def fit_blocks(folder):
 def fit_wake(time, out, edges, charge, baseline):
     """Hold levels and settling of out, from the wake run before its charge."""
     release, precharge_end, fast_reset_end = edges
-    parameters = {"PowerDownLevel": float(out[time < release].mean())}
-
-    start = release
-    for name, end in (("Precharge", precharge_end), ("FastReset", fast_reset_end)):
-        phase = (time >= start) & (time <= end)
-        level = float(np.interp(end, time, out))
-        [(_, tau)] = fit.exponentials(time[phase], out[phase] - level, 1)
-        parameters[f"{name}Level"] = level
-        parameters[f"{name}Tau"] = tau
-        start = end
+    parameters = {
+        "PowerDownLevel": float(out[time < release].mean()),
+        "PrechargeLevel": float(np.interp(precharge_end, time, out)),
+        "FastResetLevel": float(np.interp(fast_reset_end, time, out)),
+    }
 
     settling = (time >= fast_reset_end) & (time < charge - WINDOW / 5)
-    modes = fit.exponentials(time[settling], out[settling] - baseline, WAKE_MODES,
-                             shortest=20e-9, longest=50e-6, grid=30)
-    for number, (amplitude, tau) in enumerate(modes, start=1):
-        if number < WAKE_MODES:
-            parameters[f"WakeAmplitude{number}"] = amplitude
-        parameters[f"WakeTau{number}"] = tau
-    fitted = sum(amplitude * np.exp(-(time[settling] - fast_reset_end) / tau)
-                 for amplitude, tau in modes)
-    residual = float(np.max(np.abs(fitted - (out[settling] - baseline))))
+    elapsed = time[settling] - fast_reset_end
+    deviation = out[settling] - baseline
+    fitted = fit.settling(elapsed, deviation, WAKE_ORDER, shortest=20e-9, longest=300e-6)
+    parameters.update({
+        "WakeTau": fitted.tau,
+        "WakePole2": fitted.amplitudes[1],
+        "WakePole3": fitted.amplitudes[2],
+        "WakeSlowAmplitude": fitted.slow_amplitude,
+        "WakeSlowTau": fitted.slow_tau,
+    })
+    residual = float(np.max(np.abs(fitted(elapsed) - deviation)))
     return parameters, residual
 
 
@@ -163,7 +187,8 @@ def run_model(parameters, edges, charge, folder):
         f"    #({fast_reset_end - precharge_end:.3f}) fast_reset = 1'b0;\n"
         f"    #({1e9 * charge - fast_reset_end:.3f}) dut.charge({CHARGE:.6g});\n"
         f"    #({1e9 * (PULSE_STOP - charge):.3f});\n"
-        f"    $display(\"enc_10p = %.6g\", dut.enc({DETECTOR:.6g}));\n"
+        + "".join(f"    $display(\"enc {detector:.6g} %.6g\", dut.enc({detector:.6g}));\n"
+                  for detector in NOISE_RECORDS) +
         "    $finish;\n"
         "  end\n\n"
         "  initial begin\n"
@@ -176,12 +201,12 @@ def run_model(parameters, edges, charge, folder):
     )
     lines = model_run.simulate(parameters, body, folder, "model_pulse_bench").splitlines()
     records = [line.split() for line in lines if re.fullmatch(r"\S+ \S+", line)]
-    enc = [line for line in lines if line.startswith("enc_10p = ")]
-    if len(records) < 1000 or len(enc) != 1:
+    enc = {float(line.split()[1]): float(line.split()[2]) for line in lines if line.startswith("enc ")}
+    if len(records) < 1000 or set(enc) != set(NOISE_RECORDS):
         raise model_run.ModelError("the model run printed no record or no ENC")
     data = np.array(records, dtype=float)
     (folder / "model_pulse.txt").write_text("\n".join(lines) + "\n")
-    return data[:, 0], data[:, 1], float(enc[0].split("=")[1])
+    return data[:, 0], data[:, 1], enc
 
 
 def main():
@@ -196,7 +221,7 @@ def main():
         raise SystemExit(f"model: {error}") from None
 
     try:
-        parameters = fit_blocks(folder)
+        gain_ratios, parameters = fit_blocks(folder)
 
         record = folder / "pulse.txt"
         time, out = read_columns(record, 1, stop=PULSE_STOP)
@@ -214,9 +239,10 @@ def main():
         model = measure(model_time, model_out, charge, polarity=1, baseline_window=WINDOW)
         error = fit.peak_error_pct(model.amplitude, transistor.amplitude)
 
-        # ENC straight from the 10 pF noise record, on the transistor pulse
-        rms, enc = noise.measure(folder / NOISE_RECORDS[DETECTOR], NOISE_STOP,
-                                 transistor.amplitude / CHARGE)
+        # ENC straight from the noise records, on the transistor pulse
+        enc = {detector: noise.measure(folder / name, NOISE_STOP, gain_ratios[detector]
+                                       * transistor.amplitude / CHARGE)[1]
+               for detector, name in NOISE_RECORDS.items()}
     except (ValueError, model_run.ModelError) as failure:
         raise SystemExit(f"model: {failure}") from None
 
@@ -234,7 +260,7 @@ def main():
         "cd_pf": 1e12 * parameters["Cd"],
         "rpz_kohm": 1e-3 * parameters["Rpz"],
         "rd_kohm": 1e-3 * parameters["Rd"],
-        "cpz_pf": 1e12 * parameters["Cpz"],
+        "cr_tau_ns": 1e9 * parameters["CrTau"],
         "first_f0_khz": 1e-3 * parameters["F1"],
         "first_q": parameters["Q1"],
         "first_gain": parameters["Gain1"],
@@ -248,9 +274,10 @@ def main():
         "series_flicker_nv": 1e9 * parameters["SeriesFlicker"] ** 0.5,
         "parallel_white_fa": 1e15 * parameters["ParallelWhite"] ** 0.5,
         "parallel_flicker_fa": 1e15 * parameters["ParallelFlicker"] ** 0.5,
-        "model_enc_10p_e": model_enc,
-        "transistor_enc_10p_e": enc,
     }
+    for detector in NOISE_RECORDS:
+        figures[f"model_enc_{1e12 * detector:.0f}p_e"] = model_enc[detector]
+        figures[f"transistor_enc_{1e12 * detector:.0f}p_e"] = enc[detector]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

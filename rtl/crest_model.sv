@@ -1,51 +1,49 @@
 `timescale 1ns/1ps
 
 module crest_model #(
-    parameter real Baseline        = 0.3721,     // settled out at the active operating point, V
+    parameter real Baseline          = 372.1e-3,   // settled out at the active operating point, V
 
     // charge amplifier
-    parameter real Cf              = 0.9907e-12, // feedback capacitance seen by the charge, F
-    parameter real LoopGain        = 11.83e3,    // dc open-loop gain
-    parameter real Rf              = 24.43e6,    // ohm
-    parameter real CsaRise         = 14.94e-9,   // closed-loop rise time constant, s
-    parameter real Cdet            = 10.0e-12,   // detector of the transient, F
+    parameter real Cf                = 991.1e-15,  // feedback capacitance seen by the charge, F
+    parameter real LoopGain          = 11.83e3,    // dc open-loop gain
+    parameter real Rf                = 24.43e6,    // ohm
+    parameter real CsaRise           = 14.94e-9,   // closed-loop rise time constant, s
+    parameter real Cdet              = 10.0e-12,   // detector of the transient, F
 
-    // pole-zero network into the first biquad
-    parameter real Cd              = 19.81e-12,
-    parameter real Rpz             = 1.218e6,    // at the nominal trim code
-    parameter real Rd              = 6.450e3,    // first biquad input, loads pz
-    parameter real Cpz             = 0.0834e-12, // pz to ground
+    // pole-zero network and CR pole
+    parameter real Cd                = 19.82e-12,
+    parameter real Rpz               = 1.221e6,    // at the nominal trim code
+    parameter real Rd                = 6.456e3,    // first biquad input
+    parameter real CrTau             = 97.76e-9,   // near Rd x Cd, moved by the first biquad's load
 
     // biquads and output filter
-    parameter real F1              = 5.600e6,
-    parameter real Q1              = 0.3483,
-    parameter real Gain1           = 4.201,
-    parameter real F2              = 0.7966e6,
-    parameter real Q2              = 0.5843,
-    parameter real Gain2           = 2.801,
-    parameter real OutputTau       = 31.56e-9,
+    parameter real F1                = 5.073e6,
+    parameter real Q1                = 0.2910,
+    parameter real Gain1             = 4.194,
+    parameter real F2                = 832.1e3,
+    parameter real Q2                = 0.5584,
+    parameter real Gain2             = 2.804,
+    parameter real OutputTau         = 39.84e-9,
 
-    // wake-up
-    parameter real PowerDownLevel  = 0.0001,     // V
-    parameter real PrechargeLevel  = 0.3079,     // reached at the end of precharge, V
-    parameter real PrechargeTau    = 0.1953e-6,
-    parameter real FastResetLevel  = 0.3758,     // reached at the end of the fast reset, V
-    parameter real FastResetTau    = 0.0974e-6,
-    parameter real WakeAmplitude1  = 0.1640,     // V, after the release
-    parameter real WakeTau1        = 0.2662e-6,
-    parameter real WakeAmplitude2  = -0.3653,
-    parameter real WakeTau2        = 0.3646e-6,
-    parameter real WakeTau3        = 0.4820e-6,  // takes the rest of the release step
+    // wake-up, hold levels at the end of each phase
+    parameter real PowerDownLevel    = 64.1e-6,    // V
+    parameter real PrechargeLevel    = 307.9e-3,
+    parameter real FastResetLevel    = 375.8e-3,
+    parameter real WakeTau           = 399.2e-9,   // three equal poles after the release
+    parameter real WakePole2         = -7.246e-3,  // their initial states, V
+    parameter real WakePole3         = 31.86e-3,
+    parameter real WakeSlowAmplitude = -1.390e-3,
+    parameter real WakeSlowTau       = 2.646e-6,
 
     // input-referred noise densities
-    parameter real InputCap        = 7.2e-12,    // adds to the detector for the series noise, F
-    parameter real SeriesWhite     = 7.218e-18,  // V^2/Hz
-    parameter real SeriesFlicker   = 7.917e-24,  // V^2, density times frequency
-    parameter real ParallelWhite   = 9.759e-27,  // A^2/Hz
-    parameter real ParallelFlicker = 8.572e-23,  // A^2
+    parameter real InputCap          = 3.1e-12,    // adds to the detector for the series noise, F
+    parameter real SeriesWhite       = 10.58e-18,  // V^2/Hz
+    parameter real SeriesFlicker     = 15.91e-24,  // V^2, density times frequency
+    parameter real ParallelWhite     = 13.16e-27,  // A^2/Hz
+    parameter real ParallelFlicker   = 84.02e-24,  // A^2
 
-    parameter real StepNs          = 1.0,
-    parameter int  SubSteps        = 5
+    parameter real StepNs            = 1.0,
+    parameter int  SubSteps          = 5
 ) (
     input  logic       pd,
     input  logic       precharge,
@@ -74,8 +72,7 @@ module crest_model #(
   localparam int Probe = 1;
   real csa_step[2];     // ideal charge amplifier output
   real csa[2];          // after the rise pole
-  real csa_slope[2];
-  real cd_voltage[2];   // csa minus pz
+  real cr_lag[2];       // csa through the CR pole
   real pz[2];
   real biquad1[2], biquad1_slope[2];
   real biquad2[2], biquad2_slope[2];
@@ -84,13 +81,12 @@ module crest_model #(
   // wake-up state
   logic held;
   real  level;
-  real  wake1, wake2, wake3;
+  real  wake1, wake2, wake3, wake_slow;
 
   function automatic void clear(input int k);
     csa_step[k] = 0.0;
     csa[k] = 0.0;
-    csa_slope[k] = 0.0;
-    cd_voltage[k] = 0.0;
+    cr_lag[k] = 0.0;
     pz[k] = 0.0;
     biquad1[k] = 0.0;
     biquad1_slope[k] = 0.0;
@@ -105,12 +101,11 @@ module crest_model #(
 
     // charge amplifier, Q/Cf decaying with Rf x Cf, then the rise pole
     csa_step[k] -= dt * csa_step[k] / (Rf * Cf);
-    csa_slope[k] = (csa_step[k] - csa[k]) / CsaRise;
-    csa[k]      += dt * csa_slope[k];
+    csa[k]      += dt * (csa_step[k] - csa[k]) / CsaRise;
 
-    // Cd parallel to Rpz from csa to pz, Rd and Cpz from pz to ground
-    cd_voltage[k] += dt * (pz[k] / Rd - cd_voltage[k] / rpz + Cpz * csa_slope[k]) / (Cd + Cpz);
-    pz[k]          = csa[k] - cd_voltage[k];
+    // pz = Rd / (Rd + Rpz) (1 + s Rpz Cd) / (1 + s CrTau) csa
+    cr_lag[k] += dt * (csa[k] - cr_lag[k]) / CrTau;
+    pz[k]      = Rd / (Rd + rpz) * (cr_lag[k] + rpz * Cd * (csa[k] - cr_lag[k]) / CrTau);
 
     // inverting biquads, y'' = w^2 (-G x - y) - (w/Q) y'
     w1 = 2.0 * Pi * F1;
@@ -132,6 +127,7 @@ module crest_model #(
     wake1 = 0.0;
     wake2 = 0.0;
     wake3 = 0.0;
+    wake_slow = 0.0;
     out = PowerDownLevel;
   end
 
@@ -141,31 +137,25 @@ module crest_model #(
 
   // hold phases
   always #(StepNs) begin
-    if (pd) begin
+    if (pd || precharge || fast_reset) begin
       held = 1'b1;
       clear(Live);
-      level = PowerDownLevel;
-    end else if (precharge) begin
-      held = 1'b1;
-      clear(Live);
-      level += Step * (PrechargeLevel - level) / PrechargeTau;
-    end else if (fast_reset) begin
-      held = 1'b1;
-      clear(Live);
-      level += Step * (FastResetLevel - level) / FastResetTau;
+      level = pd ? PowerDownLevel : precharge ? PrechargeLevel : FastResetLevel;
 
-    // release, the step from the hold level settles in three parts
+    // release, the step from the hold level settles through three equal poles and a slow part
     end else begin
       if (held) begin
-        wake1 = WakeAmplitude1;
-        wake2 = WakeAmplitude2;
-        wake3 = level - Baseline - WakeAmplitude1 - WakeAmplitude2;
+        wake1 = level - Baseline - WakeSlowAmplitude;
+        wake2 = WakePole2;
+        wake3 = WakePole3;
+        wake_slow = WakeSlowAmplitude;
         held = 1'b0;
       end
-      wake1 -= Step * wake1 / WakeTau1;
-      wake2 -= Step * wake2 / WakeTau2;
-      wake3 -= Step * wake3 / WakeTau3;
-      level = Baseline + wake1 + wake2 + wake3;
+      wake1 += Step * (wake2 - wake1) / WakeTau;
+      wake2 += Step * (wake3 - wake2) / WakeTau;
+      wake3 -= Step * wake3 / WakeTau;
+      wake_slow *= $exp(-Step / WakeSlowTau);
+      level = Baseline + wake1 + wake_slow;
       repeat (SubSteps) advance(Live, Step / SubSteps, pole_zero_resistance(trim));
     end
     out = level + shaped[Live];
@@ -180,8 +170,7 @@ module crest_model #(
     x2 = f / F2;
     magnitude = charge_gain(detector) * Rf * Cf / $sqrt(1.0 + (s * Rf * Cf) ** 2);
     magnitude /= $sqrt(1.0 + (s * CsaRise) ** 2);
-    magnitude *= $sqrt((1.0 + (s * rpz * Cd) ** 2)
-                       / ((1.0 + rpz / Rd) ** 2 + (s * rpz * (Cd + Cpz)) ** 2));
+    magnitude *= Rd / (Rd + rpz) * $sqrt((1.0 + (s * rpz * Cd) ** 2) / (1.0 + (s * CrTau) ** 2));
     magnitude *= Gain1 / $sqrt((1.0 - x1 * x1) ** 2 + (x1 / Q1) ** 2);
     magnitude *= Gain2 / $sqrt((1.0 - x2 * x2) ** 2 + (x2 / Q2) ** 2);
     magnitude /= $sqrt(1.0 + (s * OutputTau) ** 2);

@@ -36,14 +36,15 @@ def read_parameters(path):
 
 def instance(parameters):
     overrides = ",\n".join(f"      .{name}({value:.9g})" for name, value in parameters.items())
-    return (f"  crest_model #(\n{overrides}\n  ) dut (\n"
+    overrides = f"#(\n{overrides}\n  ) " if overrides else ""
+    return (f"  crest_model {overrides}dut (\n"
             "      .pd(pd), .precharge(precharge), .fast_reset(fast_reset), .trim(trim), .out(out)\n"
             "  );\n")
 
 
 def simulate(parameters, body, folder, name):
     """Compile a testbench around the model with the given body and return its output."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     bench = folder / f"{name}.sv"
     bench.write_text("`timescale 1ns/1ps\n\n"
                      f"module {name};\n"
