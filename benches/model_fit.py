@@ -27,6 +27,7 @@ CD_UNITS = 20
 PULSE_STOP = 25e-6
 WINDOW = 1e-6
 NOISE_STOP = 100e6
+CHARGE_RAMP = 5e-9
 WAKE_ORDER = 3
 
 # fitting bands, where each block shapes the pulse
@@ -45,7 +46,7 @@ def biquad(s, gain, f0, q):
     return -gain / (1 + s / (w * q) + (s / w) ** 2)
 
 
-def first_stage(s, k0, tau_zero, tau_pole, gain, f0, q):
+def first_stage(s, gain, k0, tau_zero, tau_pole, f0, q):
     return k0 * (1 + s * tau_zero) / (1 + s * tau_pole) * biquad(s, gain, f0, q)
 
 
@@ -93,28 +94,32 @@ def fit_blocks(folder):
 
     # The first biquad loads pz, so the pole-zero network and the CR pole are
     # refined together with it against the fitted charge amplifier, and the
-    # output RC with the second biquad.
-    first = fit.refine(first_stage, [k0, tau_zero, tau_pole, -biquads[0].gain, biquads[0].f0,
-                                     biquads[0].q], frequency, first / csa_model, FIRST_BAND)
-    k0, tau_zero, tau_pole, gain1, f1, q1 = first
-    second = fit.refine(second_stage, [-biquads[1].gain, biquads[1].f0, biquads[1].q, output_tau],
-                        frequency, out / (csa_model * first_stage(s, *first)), SECOND_BAND)
-    gain2, f2, q2, output_tau = second
+    # output RC with the second biquad. The first biquad keeps its own dc gain,
+    # which only its product with k0 could otherwise tell.
+    gain1 = -biquads[0].gain
+    k0, tau_zero, tau_pole, f1, q1 = fit.refine(
+        lambda s, *values: first_stage(s, gain1, *values),
+        [k0, tau_zero, tau_pole, biquads[0].f0, biquads[0].q],
+        frequency, first / csa_model, FIRST_BAND)
+    first_model = csa_model * first_stage(s, gain1, k0, tau_zero, tau_pole, f1, q1)
+    gain2, f2, q2, output_tau = fit.refine(
+        second_stage, [-biquads[1].gain, biquads[1].f0, biquads[1].q, output_tau],
+        frequency, out / first_model, SECOND_BAND)
 
     # noise at three detector capacitances, referred to the input current
-    currents, gains, charge_gains = {}, {}, {}
+    currents, gains, transfers = {}, {}, {}
     for detector, name in NOISE_RECORDS.items():
         frequency, output = read_columns(folder / name, 1, stop=NOISE_STOP)
         _, referred = read_columns(folder / name, 2, stop=NOISE_STOP)
         currents[detector] = referred * INJECTION * 2 * np.pi * frequency
         gains[detector] = output / currents[detector]
         at = np.argmin(np.abs(frequency - LOOP_GAIN_FREQUENCY))
-        charge_gains[detector] = gains[detector][at]
+        transfers[detector] = gains[detector][at]
     split = fit.noise_split(frequency, currents, gains, NOISE_BAND)
 
     # 1/gain = Cf + (Cdet + InputCap) / LoopGain
-    slope = np.polyfit(list(charge_gains), [1 / gain for gain in charge_gains.values()], 1)[0]
-    slope *= charge_gains[DETECTOR] / charge_gain
+    slope = np.polyfit(list(transfers), [1 / gain for gain in transfers.values()], 1)[0]
+    slope *= transfers[DETECTOR] / charge_gain
     if not slope > 0:
         raise fit.FitError("the charge gain does not fall with the detector capacitance")
     loop_gain = 1 / slope
@@ -127,7 +132,7 @@ def fit_blocks(folder):
 
     baseline = operating_point(folder / "operating.txt")["v(out)"]
 
-    gain_ratios = {detector: gain / charge_gains[DETECTOR] for detector, gain in charge_gains.items()}
+    gain_ratios = {detector: gain / transfers[DETECTOR] for detector, gain in transfers.items()}
     return gain_ratios, {
         "Baseline": baseline,
         "Cf": cf,
@@ -163,7 +168,7 @@ def fit_wake(time, out, edges, charge, baseline):
         "FastResetLevel": float(np.interp(fast_reset_end, time, out)),
     }
 
-    settling = (time >= fast_reset_end) & (time < charge - WINDOW / 5)
+    settling = (time >= fast_reset_end) & (time < charge - CHARGE_RAMP)
     elapsed = time[settling] - fast_reset_end
     deviation = out[settling] - baseline
     fitted = fit.settling(elapsed, deviation, WAKE_ORDER, shortest=20e-9, longest=300e-6)
@@ -180,25 +185,25 @@ def fit_wake(time, out, edges, charge, baseline):
 
 def run_model(parameters, edges, charge, folder):
     release, precharge_end, fast_reset_end = (1e9 * edge for edge in edges)
-    body = (
-        "  initial begin\n"
-        f"    #({release:.3f}) pd = 1'b0;\n"
-        f"    #({precharge_end - release:.3f}) precharge = 1'b0;\n"
-        f"    #({fast_reset_end - precharge_end:.3f}) fast_reset = 1'b0;\n"
-        f"    #({1e9 * charge - fast_reset_end:.3f}) dut.charge({CHARGE:.6g});\n"
-        f"    #({1e9 * (PULSE_STOP - charge):.3f});\n"
-        + "".join(f"    $display(\"enc {detector:.6g} %.6g\", dut.enc({detector:.6g}));\n"
-                  for detector in NOISE_RECORDS) +
-        "    $finish;\n"
-        "  end\n\n"
-        "  initial begin\n"
-        "    #0.5;\n"
-        "    forever begin\n"
-        "      $display(\"%.6e %.9e\", $realtime * 1.0e-9, out);\n"
-        "      #1;\n"
-        "    end\n"
-        "  end\n"
-    )
+    steps = [
+        f"#({release:.3f}) pd = 1'b0;",
+        f"#({precharge_end - release:.3f}) precharge = 1'b0;",
+        f"#({fast_reset_end - precharge_end:.3f}) fast_reset = 1'b0;",
+        f"#({1e9 * charge - fast_reset_end:.3f}) dut.charge({CHARGE:.6g});",
+        f"#({1e9 * (PULSE_STOP - charge):.3f});",
+    ]
+    steps += [f"$display(\"enc {detector:.6g} %.6g\", dut.enc({detector:.6g}));"
+              for detector in NOISE_RECORDS]
+    body = ("  initial begin\n" + "".join(f"    {step}\n" for step in steps) +
+            "    $finish;\n"
+            "  end\n\n"
+            "  initial begin\n"
+            "    #0.5;\n"
+            "    forever begin\n"
+            "      $display(\"%.6e %.9e\", $realtime * 1.0e-9, out);\n"
+            "      #1;\n"
+            "    end\n"
+            "  end\n")
     lines = model_run.simulate(parameters, body, folder, "model_pulse_bench").splitlines()
     records = [line.split() for line in lines if re.fullmatch(r"\S+ \S+", line)]
     enc = {float(line.split()[1]): float(line.split()[2]) for line in lines if line.startswith("enc ")}
