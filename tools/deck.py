@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                     r"failed to load|cannot open|no such (vector|command)")
+                     r"failed to load|cannot open|no such (vector|command)|is not available")
 
 
 class SimulationError(RuntimeError):
