@@ -13,13 +13,13 @@ module crest_model #(
     // pole-zero network and CR pole
     parameter real Cd                = 19.82e-12,
     parameter real Rpz               = 1.221e6,    // at the nominal trim code
-    parameter real Rd                = 6.456e3,    // first biquad input
+    parameter real Rd                = 6.446e3,    // first biquad input
     parameter real CrTau             = 97.76e-9,   // near Rd x Cd, moved by the first biquad's load
 
     // biquads and output filter
     parameter real F1                = 5.073e6,
     parameter real Q1                = 0.2910,
-    parameter real Gain1             = 4.194,
+    parameter real Gain1             = 4.201,
     parameter real F2                = 832.1e3,
     parameter real Q2                = 0.5584,
     parameter real Gain2             = 2.804,
@@ -29,11 +29,11 @@ module crest_model #(
     parameter real PowerDownLevel    = 64.1e-6,    // V
     parameter real PrechargeLevel    = 307.9e-3,
     parameter real FastResetLevel    = 375.8e-3,
-    parameter real WakeTau           = 399.2e-9,   // three equal poles after the release
-    parameter real WakePole2         = -7.246e-3,  // their initial states, V
-    parameter real WakePole3         = 31.86e-3,
-    parameter real WakeSlowAmplitude = -1.390e-3,
-    parameter real WakeSlowTau       = 2.646e-6,
+    parameter real WakeTau           = 399.7e-9,   // three equal poles after the release
+    parameter real WakePole2         = -7.187e-3,  // their initial states, V
+    parameter real WakePole3         = 31.93e-3,
+    parameter real WakeSlowAmplitude = -1.464e-3,
+    parameter real WakeSlowTau       = 2.553e-6,
 
     // input-referred noise densities
     parameter real InputCap          = 3.1e-12,    // adds to the detector for the series noise, F
@@ -68,8 +68,8 @@ module crest_model #(
 
   // Signal chain state, deviations from the operating point. Set 0 is the live
   // channel, set 1 a scratch copy on which enc() runs its pulse.
-  localparam int Live = 0;
-  localparam int Probe = 1;
+  localparam bit Live = 1'b0;
+  localparam bit Probe = 1'b1;
   real csa_step[2];     // ideal charge amplifier output
   real csa[2];          // after the rise pole
   real cr_lag[2];       // csa through the CR pole
@@ -83,7 +83,7 @@ module crest_model #(
   real  level;
   real  wake1, wake2, wake3, wake_slow;
 
-  function automatic void clear(input int k);
+  function automatic void clear(input bit k);
     csa_step[k] = 0.0;
     csa[k] = 0.0;
     cr_lag[k] = 0.0;
@@ -96,7 +96,7 @@ module crest_model #(
   endfunction
 
   // one semi-implicit Euler step of the chain
-  function automatic void advance(input int k, input real dt, input real rpz);
+  function automatic void advance(input bit k, input real dt, input real rpz);
     real w1, w2;
 
     // charge amplifier, Q/Cf decaying with Rf x Cf, then the rise pole
@@ -135,14 +135,15 @@ module crest_model #(
     if (!held) csa_step[Live] += charge_gain(Cdet) * coulomb;
   endtask
 
-  // hold phases
+  // channel, on its own fixed step
   always #(StepNs) begin
     if (pd || precharge || fast_reset) begin
       held = 1'b1;
       clear(Live);
       level = pd ? PowerDownLevel : precharge ? PrechargeLevel : FastResetLevel;
 
-    // release, the step from the hold level settles through three equal poles and a slow part
+    // after the release, the step from the hold level settles through three
+    // equal poles and a slow part
     end else begin
       if (held) begin
         wake1 = level - Baseline - WakeSlowAmplitude;

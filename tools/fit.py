@@ -62,32 +62,29 @@ def read_complex(path, pair, stop=None):
     return frequency, real + 1j * imaginary
 
 
-def rational(frequency, response, zeros, poles, band=None, emphasis=None, rounds=8):
+def rational(frequency, response, zeros, poles, band=None, rounds=8):
     """Fit response(s) = (b0 + b1 s + ...) / (1 + a1 s + ...) by weighted linear least squares.
 
     Each round divides the equations by the last denominator (Sanathanan and
     Koerner), so the error that is minimised tends to the relative error of the
-    response, times emphasis where one is given. Returns the numerator and
-    denominator coefficients, lowest first.
+    response. Returns the numerator and denominator coefficients, lowest first.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
-    emphasis = np.ones(frequency.shape) if emphasis is None else np.asarray(emphasis, dtype=float)
-    if frequency.shape != response.shape or frequency.shape != emphasis.shape \
-            or frequency.size < zeros + poles + 2:
+    if frequency.shape != response.shape or frequency.size < zeros + poles + 2:
         raise FitError("too few points for the fit")
     if not np.all(np.isfinite(response)) or np.any(response == 0):
         raise FitError("response holds zeros or non-finite values")
     if band is not None:
         inside = (frequency >= band[0]) & (frequency <= band[1])
-        frequency, response, emphasis = frequency[inside], response[inside], emphasis[inside]
+        frequency, response = frequency[inside], response[inside]
         if frequency.size < zeros + poles + 2:
             raise FitError("too few points inside the band")
 
     # scale s so that the columns are of similar size
     scale = 2 * math.pi * math.sqrt(frequency[0] * frequency[-1])
     s = 1j * 2 * math.pi * frequency / scale
-    weight = emphasis / np.abs(response)
+    weight = 1 / np.abs(response)
     numerator = np.zeros(zeros + 1)
     denominator = np.ones(poles + 1)
     for _ in range(rounds):
@@ -99,40 +96,40 @@ def rational(frequency, response, zeros, poles, band=None, emphasis=None, rounds
                                        rcond=None)
         numerator = solution[:zeros + 1]
         denominator = np.concatenate([[1.0], solution[zeros + 1:]])
-        weight = emphasis / np.abs(response * np.polyval(denominator[::-1], s))
+        weight = 1 / np.abs(response * np.polyval(denominator[::-1], s))
 
     powers = scale ** -np.arange(max(zeros, poles) + 1)
     return numerator * powers[:zeros + 1], denominator * powers[:poles + 1]
 
 
-def second_order(frequency, response, band=None, emphasis=None):
+def second_order(frequency, response, band=None):
     """f0, Q and dc gain of a low-pass second-order response, inverting or not."""
-    numerator, (_, a1, a2) = rational(frequency, response, 0, 2, band, emphasis)
+    numerator, (_, a1, a2) = rational(frequency, response, 0, 2, band)
     if not (a1 > 0 and a2 > 0):
         raise FitError("the fitted poles are not a stable pair")
     omega = 1 / math.sqrt(a2)
     return SecondOrder(f0=omega / (2 * math.pi), q=1 / (omega * a1), gain=float(numerator[0]))
 
 
-def first_order(frequency, response, band=None, emphasis=None):
+def first_order(frequency, response, band=None):
     """Dc gain and time constant of a one-pole low-pass response."""
-    (gain,), (_, tau) = rational(frequency, response, 0, 1, band, emphasis)
+    (gain,), (_, tau) = rational(frequency, response, 0, 1, band)
     if not tau > 0:
         raise FitError("the fitted pole is not stable")
     return float(gain), float(tau)
 
 
-def lead_lag(frequency, response, band=None, emphasis=None):
+def lead_lag(frequency, response, band=None):
     """Dc gain, zero and pole time constants of (k0 + k0 tz s) / (1 + tp s)."""
-    (b0, b1), (_, tau_pole) = rational(frequency, response, 1, 1, band, emphasis)
+    (b0, b1), (_, tau_pole) = rational(frequency, response, 1, 1, band)
     if not (b0 > 0 and b1 > 0 and tau_pole > 0):
         raise FitError("the fitted lead-lag has no positive zero and pole")
     return float(b0), float(b1 / b0), float(tau_pole)
 
 
-def two_poles(frequency, response, band=None, emphasis=None):
+def two_poles(frequency, response, band=None):
     """Dc gain and both time constants, slow first, of a response with two real poles."""
-    (gain,), (_, a1, a2) = rational(frequency, response, 0, 2, band, emphasis)
+    (gain,), (_, a1, a2) = rational(frequency, response, 0, 2, band)
     discriminant = a1 * a1 - 4 * a2
     if not (a2 > 0 and a1 > 0 and discriminant > 0):
         raise FitError("the fitted poles are not two real stable poles")
@@ -194,9 +191,9 @@ def settling(time, value, order, slow=True, shortest=None, longest=None, grid=60
     """Fit value(t) = exp(-t/tau) sum_k a_k (t/tau)^k / k! + b exp(-t/slow_tau), t from time[0].
 
     The first part is the response of order equal poles, the second an
-    exponential slower than those poles that is left out unless slow is set. The time constants are
-    searched on logarithmic grids and refined one at a time, and the
-    amplitudes solve a linear least-squares problem for each pair.
+    exponential slower than those poles, left out unless slow is set. The time
+    constants are searched on logarithmic grids and refined one at a time, and
+    the amplitudes solve a linear least-squares problem for each pair.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
