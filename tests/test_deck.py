@@ -51,8 +51,14 @@ def test_sweep_needs_the_bench_figures(tmp_path):
     with pytest.raises(ValueError, match="no such file"):
         enc_sweep.read_figures(tmp_path / "command.log")
     log = tmp_path / "command.log"
-    log.write_text("peak_error_pct = 0.57\nmodel_enc_10p_e = 525.7\n")
-    with pytest.raises(ValueError, match="transistor_enc_10p_e"):
+    figures = {name: 500.0 for name in enc_sweep.FIGURES}
+    figures["peak_error_pct"] = 0.57
+    log.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()
+                           if name != "transistor_enc_20p_e"))
+    with pytest.raises(ValueError, match="transistor_enc_20p_e"):
         enc_sweep.read_figures(log)
-    log.write_text(log.read_text() + "transistor_enc_10p_e = 524.9\n")
+    log.write_text(log.read_text() + "transistor_enc_20p_e = garbled\n")
+    with pytest.raises(ValueError, match="transistor_enc_20p_e"):
+        enc_sweep.read_figures(log)
+    log.write_text(log.read_text().replace("garbled", "768.0"))
     assert enc_sweep.read_figures(log)["peak_error_pct"] == 0.57

@@ -11,7 +11,9 @@ from pathlib import Path
 import model_run
 
 DETECTORS_PF = (2, 3, 5, 7, 10, 15, 20)
-FIGURES = ("peak_error_pct", "model_enc_10p_e", "transistor_enc_10p_e")
+CHECKED_PF = (2, 10, 20)
+FIGURES = ("peak_error_pct",) + tuple(f"{side}_enc_{pf}p_e" for pf in CHECKED_PF
+                                      for side in ("model", "transistor"))
 
 
 def read_figures(path):
@@ -20,10 +22,13 @@ def read_figures(path):
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
     figures = {}
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
         if match:
-            figures[match[1]] = float(match[2])
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: {match[1]} is not a number") from None
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
@@ -88,13 +93,16 @@ def main(argv=None):
         lines.append(f"   * - {pf}")
         lines += [f"     - {table[corner][pf]:.0f}" for corner in args.corners]
     lines += ["", "The same runs compare the model with the transistors. The transistor ENC is "
-              "integrated from the channel's .noise record at 10 pF in the model bench.", "",
+              "integrated from the channel's .noise records in the model bench, on the gain of "
+              "its 100 fC pulse.", "",
               ".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
     lines += [f"     - {corner}" for corner in args.corners]
-    for name, label, form in (("model_enc_10p_e", "Model ENC at 10 pF (e rms)", "{:.0f}"),
-                              ("transistor_enc_10p_e", "Transistor ENC at 10 pF (e rms)", "{:.0f}"),
-                              ("peak_error_pct", "100 fC peak, model against transistors (%)",
-                               "{:.2f}")):
+    rows = []
+    for pf in CHECKED_PF:
+        rows += [(f"model_enc_{pf}p_e", f"Model ENC at {pf} pF (e rms)", "{:.0f}"),
+                 (f"transistor_enc_{pf}p_e", f"Transistor ENC at {pf} pF (e rms)", "{:.0f}")]
+    rows.append(("peak_error_pct", "100 fC peak, model against transistors (%)", "{:.2f}"))
+    for name, label, form in rows:
         lines.append(f"   * - {label}")
         lines += [f"     - {form.format(figures[corner][name])}" for corner in args.corners]
     Path(args.rst).write_text("\n".join(lines) + "\n")

@@ -56,7 +56,8 @@ def simulate(parameters, body, folder, name):
     for command in (["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(bench)],
                     ["vvp", "-n", str(binary)]):
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        (folder / f"{name}.log").open("a").write(done.stdout + done.stderr)
+        with open(folder / f"{name}.log", "a") as log:
+            log.write(done.stdout + done.stderr)
         if done.returncode or re.search(r"(?im)\berror\b|\bwarning\b", done.stderr):
-            raise ModelError(f"{' '.join(command[:1])} failed on {bench.name}, see {name}.log")
+            raise ModelError(f"{command[0]} failed on {bench.name}, see {name}.log")
     return done.stdout
