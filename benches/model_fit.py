@@ -195,23 +195,17 @@ def run_model(parameters, edges, charge, folder):
     steps += [f"$display(\"enc {detector:.6g} %.6g\", dut.enc({detector:.6g}));"
               for detector in NOISE_RECORDS]
     body = ("  initial begin\n" + "".join(f"    {step}\n" for step in steps) +
-            "    $finish;\n"
-            "  end\n\n"
-            "  initial begin\n"
-            "    #0.5;\n"
-            "    forever begin\n"
-            "      $display(\"%.6e %.9e\", $realtime * 1.0e-9, out);\n"
-            "      #1;\n"
-            "    end\n"
-            "  end\n")
-    lines = model_run.simulate(parameters, body, folder, "model_pulse_bench").splitlines()
-    records = [line.split() for line in lines if re.fullmatch(r"\S+ \S+", line)]
-    enc = {float(line.split()[1]): float(line.split()[2]) for line in lines if line.startswith("enc ")}
-    if len(records) < 1000 or set(enc) != set(NOISE_RECORDS):
-        raise model_run.ModelError("the model run printed no record or no ENC")
-    data = np.array(records, dtype=float)
-    (folder / "model_pulse.txt").write_text("\n".join(lines) + "\n")
-    return data[:, 0], data[:, 1], enc
+            "    $finish;\n  end\n\n" + model_run.RECORDER)
+    output = model_run.simulate(parameters, body, folder, "model_pulse_bench")
+    (folder / "model_pulse.txt").write_text(output)
+    enc = {float(line.split()[1]): float(line.split()[2])
+           for line in output.splitlines() if line.startswith("enc ")}
+    if set(enc) != set(NOISE_RECORDS):
+        raise model_run.ModelError("the model run printed no ENC")
+    time, out = model_run.read_record(output)
+    if time[-1] < PULSE_STOP - 2e-9:
+        raise model_run.ModelError("the model record ends early")
+    return time, out, enc
 
 
 def main():

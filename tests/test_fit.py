@@ -201,17 +201,10 @@ def test_model_pulse_and_wake(tmp_path):
     $finish;
   end
 
-  initial begin
-    #0.5;
-    forever begin
-      $display("%.6e %.9e", $realtime * 1.0e-9, out);
-      #1;
-    end
-  end
-"""
-    lines = model_run.simulate({}, body, tmp_path, "model_check").splitlines()
-    data = np.array([line.split() for line in lines if line[:1].isdigit()], dtype=float)
-    time, out = data[:, 0], data[:, 1]
+""" + model_run.RECORDER
+    output = model_run.simulate({}, body, tmp_path, "model_check")
+    time, out = model_run.read_record(output)
+    lines = output.splitlines()
     enc = float(next(line for line in lines if line.startswith("enc")).split("=")[1])
 
     assert np.all(np.abs(out[time < 1e-6]) < 1e-3)

@@ -4,12 +4,37 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "rtl" / "crest_model.sv"
 
 
+# Samples out every nanosecond, half a step after the model's own update.
+RECORDER = """  initial begin
+    #0.5;
+    forever begin
+      $display("%.6e %.9e", $realtime * 1.0e-9, out);
+      #1;
+    end
+  end
+"""
+
+
 class ModelError(RuntimeError):
     pass
+
+
+def read_record(output):
+    """Time and out from the recorder's lines of a model run's output."""
+    rows = [line.split() for line in output.splitlines() if re.fullmatch(r"\S+ \S+", line)]
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise ModelError("the model run printed a garbled record") from None
+    if data.shape[0] < 2:
+        raise ModelError("the model run printed no record")
+    return data[:, 0], data[:, 1]
 
 
 def write_parameters(parameters, path):
