@@ -26,7 +26,7 @@ NOISE_RECORDS = {2e-12: "noise_2p.txt", 10e-12: "noise_10p.txt", 20e-12: "noise_
 CD_UNITS = 20
 PULSE_STOP = 25e-6
 WINDOW = 1e-6
-NOISE_STOP = 100e6
+SWEEP_STOP = 100e6
 CHARGE_RAMP = 5e-9
 WAKE_ORDER = 3
 
@@ -74,8 +74,9 @@ def falls(time, control, level, after):
 
 def fit_blocks(folder):
     record = folder / "ac.txt"
-    frequency, csa = fit.read_complex(record, 0)
-    pz, first, second, out = (fit.read_complex(record, pair)[1] for pair in range(1, 5))
+    frequency, csa = fit.read_complex(record, 0, stop=SWEEP_STOP)
+    pz, first, second, out = (fit.read_complex(record, pair, stop=SWEEP_STOP)[1]
+                              for pair in range(1, 5))
 
     # charge amplifier, per coulomb drawn out of in
     s = 2j * np.pi * frequency
@@ -109,8 +110,8 @@ def fit_blocks(folder):
     # noise at three detector capacitances, referred to the input current
     currents, gains, transfers = {}, {}, {}
     for detector, name in NOISE_RECORDS.items():
-        frequency, output = read_columns(folder / name, 1, stop=NOISE_STOP)
-        _, referred = read_columns(folder / name, 2, stop=NOISE_STOP)
+        frequency, output = read_columns(folder / name, 1, stop=SWEEP_STOP)
+        _, referred = read_columns(folder / name, 2, stop=SWEEP_STOP)
         currents[detector] = referred * INJECTION * 2 * np.pi * frequency
         gains[detector] = output / currents[detector]
         at = np.argmin(np.abs(frequency - LOOP_GAIN_FREQUENCY))
@@ -239,7 +240,7 @@ def main():
         error = fit.peak_error_pct(model.amplitude, transistor.amplitude)
 
         # ENC straight from the noise records, on the transistor pulse
-        enc = {detector: noise.measure(folder / name, NOISE_STOP, gain_ratios[detector]
+        enc = {detector: noise.measure(folder / name, SWEEP_STOP, gain_ratios[detector]
                                        * transistor.amplitude / CHARGE)[1]
                for detector, name in NOISE_RECORDS.items()}
     except (ValueError, model_run.ModelError) as failure:
