@@ -4,7 +4,7 @@ CORNER ?= tt
 KIT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYCACHE ?= $(or $(TMPDIR),/tmp)/crest-pycache
 
-.PHONY: all test sim bench signoff crossings flow clean layout layout-png datasheet
+.PHONY: all test sim bench signoff crossings flow enc-sweep clean layout layout-png datasheet
 
 all: cosim layout
 
@@ -54,6 +54,16 @@ datasheet: $(PLOT_VENV)/bin/python
 # sequencer through the stock OpenROAD flow, about a minute
 flow:
 	flow/run
+
+# outside CI, about 8 minutes; the table is written whatever a corner's verdict
+ENC_CORNERS := tt ss_cold ff_hot
+enc-sweep: all
+	status=0; \
+	for corner in $(ENC_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --out build/enc_sweep/$$corner || status=1; \
+	done; \
+	$(PYTHON) tools/enc_sweep.py build/enc_sweep $(ENC_CORNERS) --rst doc/enc_sweep.rst \
+		--csv doc/enc_sweep.csv && exit $$status
 
 clean:
 	rm -rf build

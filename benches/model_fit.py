@@ -26,16 +26,32 @@ NOISE_RECORDS = {2e-12: "noise_2p.txt", 10e-12: "noise_10p.txt", 20e-12: "noise_
 CD_UNITS = 20
 PULSE_STOP = 25e-6
 WINDOW = 1e-6
-NOISE_STOP = 100e6
-WAKE_MODES = 3
+SWEEP_STOP = 100e6
+CHARGE_RAMP = 5e-9
+WAKE_ORDER = 3
 
 # fitting bands, where each block shapes the pulse
 CSA_BAND = (100, 10e6)
 POLE_ZERO_BAND = (100, 10e6)
 BIQUAD_BAND = (1e3, 3e6)
 OUTPUT_BAND = (10e3, 10e6)
+FIRST_BAND = (100, 3e6)
+SECOND_BAND = (1e3, 3e6)
 NOISE_BAND = (1e3, 10e6)
 LOOP_GAIN_FREQUENCY = 100e3
+
+
+def biquad(s, gain, f0, q):
+    w = 2 * np.pi * f0
+    return -gain / (1 + s / (w * q) + (s / w) ** 2)
+
+
+def first_stage(s, gain, k0, tau_zero, tau_pole, f0, q):
+    return k0 * (1 + s * tau_zero) / (1 + s * tau_pole) * biquad(s, gain, f0, q)
+
+
+def second_stage(s, gain, f0, q, tau):
+    return biquad(s, gain, f0, q) / (1 + s * tau)
 
 
 def operating_point(path):
@@ -58,50 +74,67 @@ def falls(time, control, level, after):
 
 def fit_blocks(folder):
     record = folder / "ac.txt"
-    frequency, csa = fit.read_complex(record, 0)
-    pz, first, second, out = (fit.read_complex(record, pair)[1] for pair in range(1, 5))
+    frequency, csa = fit.read_complex(record, 0, stop=SWEEP_STOP)
+    pz, first, second, out = (fit.read_complex(record, pair, stop=SWEEP_STOP)[1]
+                              for pair in range(1, 5))
 
     # charge amplifier, per coulomb drawn out of in
-    current = -INJECTION * 2j * np.pi * frequency
+    s = 2j * np.pi * frequency
+    current = -INJECTION * s
     transresistance, tau_f, rise = fit.two_poles(frequency, csa / current, CSA_BAND)
     charge_gain = transresistance / tau_f
+    csa_model = current * transresistance / ((1 + s * tau_f) * (1 + s * rise))
 
-    # pz/csa = (1 + s Rpz Cd) / (1 + Rpz/Rd + s Rpz (Cd + Cpz))
+    # each block alone first
     k0, tau_zero, tau_pole = fit.lead_lag(frequency, pz / csa, POLE_ZERO_BAND)
-
     biquads = [fit.second_order(frequency, first / pz, BIQUAD_BAND),
                fit.second_order(frequency, second / first, BIQUAD_BAND)]
     if any(biquad.gain >= 0 for biquad in biquads):
         raise fit.FitError("a biquad fitted without its inversion")
     _, output_tau = fit.first_order(frequency, out / second, OUTPUT_BAND)
 
+    # The first biquad loads pz, so the pole-zero network and the CR pole are
+    # refined together with it against the fitted charge amplifier, and the
+    # output RC with the second biquad. The first biquad keeps its own dc gain,
+    # which only its product with k0 could otherwise tell.
+    gain1 = -biquads[0].gain
+    k0, tau_zero, tau_pole, f1, q1 = fit.refine(
+        lambda s, *values: first_stage(s, gain1, *values),
+        [k0, tau_zero, tau_pole, biquads[0].f0, biquads[0].q],
+        frequency, first / csa_model, FIRST_BAND)
+    first_model = csa_model * first_stage(s, gain1, k0, tau_zero, tau_pole, f1, q1)
+    gain2, f2, q2, output_tau = fit.refine(
+        second_stage, [-biquads[1].gain, biquads[1].f0, biquads[1].q, output_tau],
+        frequency, out / first_model, SECOND_BAND)
+
     # noise at three detector capacitances, referred to the input current
-    currents, gains, charge_gains = {}, {}, {}
+    currents, gains, transfers = {}, {}, {}
     for detector, name in NOISE_RECORDS.items():
-        frequency, output = read_columns(folder / name, 1, stop=NOISE_STOP)
-        _, referred = read_columns(folder / name, 2, stop=NOISE_STOP)
+        frequency, output = read_columns(folder / name, 1, stop=SWEEP_STOP)
+        _, referred = read_columns(folder / name, 2, stop=SWEEP_STOP)
         currents[detector] = referred * INJECTION * 2 * np.pi * frequency
         gains[detector] = output / currents[detector]
         at = np.argmin(np.abs(frequency - LOOP_GAIN_FREQUENCY))
-        charge_gains[detector] = gains[detector][at]
+        transfers[detector] = gains[detector][at]
     split = fit.noise_split(frequency, currents, gains, NOISE_BAND)
 
     # 1/gain = Cf + (Cdet + InputCap) / LoopGain
-    slope = np.polyfit(list(charge_gains), [1 / gain for gain in charge_gains.values()], 1)[0]
-    slope *= charge_gains[DETECTOR] / charge_gain
+    slope = np.polyfit(list(transfers), [1 / gain for gain in transfers.values()], 1)[0]
+    slope *= transfers[DETECTOR] / charge_gain
     if not slope > 0:
         raise fit.FitError("the charge gain does not fall with the detector capacitance")
     loop_gain = 1 / slope
     cf = 1 / charge_gain - (DETECTOR + split.input_cap) / loop_gain
 
+    # k0 = Rd / (Rd + Rpz), zero at Rpz x Cd
     cd = CD_UNITS * cf
     rpz = tau_zero / cd
     rd = rpz * k0 / (1 - k0)
-    cpz = tau_pole * (rpz + rd) / (rpz * rd) - cd
 
     baseline = operating_point(folder / "operating.txt")["v(out)"]
 
-    return {
+    gain_ratios = {detector: gain / transfers[DETECTOR] for detector, gain in transfers.items()}
+    return gain_ratios, {
         "Baseline": baseline,
         "Cf": cf,
         "LoopGain": loop_gain,
@@ -111,13 +144,13 @@ def fit_blocks(folder):
         "Cd": cd,
         "Rpz": rpz,
         "Rd": rd,
-        "Cpz": cpz,
-        "F1": biquads[0].f0,
-        "Q1": biquads[0].q,
-        "Gain1": -biquads[0].gain,
-        "F2": biquads[1].f0,
-        "Q2": biquads[1].q,
-        "Gain2": -biquads[1].gain,
+        "CrTau": tau_pole,
+        "F1": f1,
+        "Q1": q1,
+        "Gain1": gain1,
+        "F2": f2,
+        "Q2": q2,
+        "Gain2": gain2,
         "OutputTau": output_tau,
         "InputCap": split.input_cap,
         "SeriesWhite": split.series_white,
@@ -130,58 +163,50 @@ def fit_blocks(folder):
 def fit_wake(time, out, edges, charge, baseline):
     """Hold levels and settling of out, from the wake run before its charge."""
     release, precharge_end, fast_reset_end = edges
-    parameters = {"PowerDownLevel": float(out[time < release].mean())}
+    parameters = {
+        "PowerDownLevel": float(out[time < release].mean()),
+        "PrechargeLevel": float(np.interp(precharge_end, time, out)),
+        "FastResetLevel": float(np.interp(fast_reset_end, time, out)),
+    }
 
-    start = release
-    for name, end in (("Precharge", precharge_end), ("FastReset", fast_reset_end)):
-        phase = (time >= start) & (time <= end)
-        level = float(np.interp(end, time, out))
-        [(_, tau)] = fit.exponentials(time[phase], out[phase] - level, 1)
-        parameters[f"{name}Level"] = level
-        parameters[f"{name}Tau"] = tau
-        start = end
-
-    settling = (time >= fast_reset_end) & (time < charge - WINDOW / 5)
-    modes = fit.exponentials(time[settling], out[settling] - baseline, WAKE_MODES,
-                             shortest=20e-9, longest=50e-6, grid=30)
-    for number, (amplitude, tau) in enumerate(modes, start=1):
-        if number < WAKE_MODES:
-            parameters[f"WakeAmplitude{number}"] = amplitude
-        parameters[f"WakeTau{number}"] = tau
-    fitted = sum(amplitude * np.exp(-(time[settling] - fast_reset_end) / tau)
-                 for amplitude, tau in modes)
-    residual = float(np.max(np.abs(fitted - (out[settling] - baseline))))
+    settling = (time >= fast_reset_end) & (time < charge - CHARGE_RAMP)
+    elapsed = time[settling] - fast_reset_end
+    deviation = out[settling] - baseline
+    fitted = fit.settling(elapsed, deviation, WAKE_ORDER, shortest=20e-9, longest=300e-6)
+    parameters.update({
+        "WakeTau": fitted.tau,
+        "WakePole2": fitted.amplitudes[1],
+        "WakePole3": fitted.amplitudes[2],
+        "WakeSlowAmplitude": fitted.slow_amplitude,
+        "WakeSlowTau": fitted.slow_tau,
+    })
+    residual = float(np.max(np.abs(fitted(elapsed) - deviation)))
     return parameters, residual
 
 
 def run_model(parameters, edges, charge, folder):
     release, precharge_end, fast_reset_end = (1e9 * edge for edge in edges)
-    body = (
-        "  initial begin\n"
-        f"    #({release:.3f}) pd = 1'b0;\n"
-        f"    #({precharge_end - release:.3f}) precharge = 1'b0;\n"
-        f"    #({fast_reset_end - precharge_end:.3f}) fast_reset = 1'b0;\n"
-        f"    #({1e9 * charge - fast_reset_end:.3f}) dut.charge({CHARGE:.6g});\n"
-        f"    #({1e9 * (PULSE_STOP - charge):.3f});\n"
-        f"    $display(\"enc_10p = %.6g\", dut.enc({DETECTOR:.6g}));\n"
-        "    $finish;\n"
-        "  end\n\n"
-        "  initial begin\n"
-        "    #0.5;\n"
-        "    forever begin\n"
-        "      $display(\"%.6e %.9e\", $realtime * 1.0e-9, out);\n"
-        "      #1;\n"
-        "    end\n"
-        "  end\n"
-    )
-    lines = model_run.simulate(parameters, body, folder, "model_pulse_bench").splitlines()
-    records = [line.split() for line in lines if re.fullmatch(r"\S+ \S+", line)]
-    enc = [line for line in lines if line.startswith("enc_10p = ")]
-    if len(records) < 1000 or len(enc) != 1:
-        raise model_run.ModelError("the model run printed no record or no ENC")
-    data = np.array(records, dtype=float)
-    (folder / "model_pulse.txt").write_text("\n".join(lines) + "\n")
-    return data[:, 0], data[:, 1], float(enc[0].split("=")[1])
+    steps = [
+        f"#({release:.3f}) pd = 1'b0;",
+        f"#({precharge_end - release:.3f}) precharge = 1'b0;",
+        f"#({fast_reset_end - precharge_end:.3f}) fast_reset = 1'b0;",
+        f"#({1e9 * charge - fast_reset_end:.3f}) dut.charge({CHARGE:.6g});",
+        f"#({1e9 * (PULSE_STOP - charge):.3f});",
+    ]
+    steps += [f"$display(\"enc {detector:.6g} %.6g\", dut.enc({detector:.6g}));"
+              for detector in NOISE_RECORDS]
+    body = ("  initial begin\n" + "".join(f"    {step}\n" for step in steps) +
+            "    $finish;\n  end\n\n" + model_run.RECORDER)
+    output = model_run.simulate(parameters, body, folder, "model_pulse_bench")
+    (folder / "model_pulse.txt").write_text(output)
+    enc = {float(line.split()[1]): float(line.split()[2])
+           for line in output.splitlines() if line.startswith("enc ")}
+    if set(enc) != set(NOISE_RECORDS):
+        raise model_run.ModelError("the model run printed no ENC")
+    time, out = model_run.read_record(output)
+    if time[-1] < PULSE_STOP - 2e-9:
+        raise model_run.ModelError("the model record ends early")
+    return time, out, enc
 
 
 def main():
@@ -196,7 +221,7 @@ def main():
         raise SystemExit(f"model: {error}") from None
 
     try:
-        parameters = fit_blocks(folder)
+        gain_ratios, parameters = fit_blocks(folder)
 
         record = folder / "pulse.txt"
         time, out = read_columns(record, 1, stop=PULSE_STOP)
@@ -214,9 +239,10 @@ def main():
         model = measure(model_time, model_out, charge, polarity=1, baseline_window=WINDOW)
         error = fit.peak_error_pct(model.amplitude, transistor.amplitude)
 
-        # ENC straight from the 10 pF noise record, on the transistor pulse
-        rms, enc = noise.measure(folder / NOISE_RECORDS[DETECTOR], NOISE_STOP,
-                                 transistor.amplitude / CHARGE)
+        # ENC straight from the noise records, on the transistor pulse
+        enc = {detector: noise.measure(folder / name, SWEEP_STOP, gain_ratios[detector]
+                                       * transistor.amplitude / CHARGE)[1]
+               for detector, name in NOISE_RECORDS.items()}
     except (ValueError, model_run.ModelError) as failure:
         raise SystemExit(f"model: {failure}") from None
 
@@ -234,7 +260,7 @@ def main():
         "cd_pf": 1e12 * parameters["Cd"],
         "rpz_kohm": 1e-3 * parameters["Rpz"],
         "rd_kohm": 1e-3 * parameters["Rd"],
-        "cpz_pf": 1e12 * parameters["Cpz"],
+        "cr_tau_ns": 1e9 * parameters["CrTau"],
         "first_f0_khz": 1e-3 * parameters["F1"],
         "first_q": parameters["Q1"],
         "first_gain": parameters["Gain1"],
@@ -248,9 +274,10 @@ def main():
         "series_flicker_nv": 1e9 * parameters["SeriesFlicker"] ** 0.5,
         "parallel_white_fa": 1e15 * parameters["ParallelWhite"] ** 0.5,
         "parallel_flicker_fa": 1e15 * parameters["ParallelFlicker"] ** 0.5,
-        "model_enc_10p_e": model_enc,
-        "transistor_enc_10p_e": enc,
     }
+    for detector in NOISE_RECORDS:
+        figures[f"model_enc_{1e12 * detector:.0f}p_e"] = model_enc[detector]
+        figures[f"transistor_enc_{1e12 * detector:.0f}p_e"] = enc[detector]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -4,12 +4,37 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "rtl" / "crest_model.sv"
 
 
+# Samples out every nanosecond, half a step after the model's own update.
+RECORDER = """  initial begin
+    #0.5;
+    forever begin
+      $display("%.6e %.9e", $realtime * 1.0e-9, out);
+      #1;
+    end
+  end
+"""
+
+
 class ModelError(RuntimeError):
     pass
+
+
+def read_record(output):
+    """Time and out from the recorder's lines of a model run's output."""
+    rows = [line.split() for line in output.splitlines() if re.fullmatch(r"\S+ \S+", line)]
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise ModelError("the model run printed a garbled record") from None
+    if data.shape[0] < 2:
+        raise ModelError("the model run printed no record")
+    return data[:, 0], data[:, 1]
 
 
 def write_parameters(parameters, path):
@@ -36,14 +61,15 @@ def read_parameters(path):
 
 def instance(parameters):
     overrides = ",\n".join(f"      .{name}({value:.9g})" for name, value in parameters.items())
-    return (f"  crest_model #(\n{overrides}\n  ) dut (\n"
+    overrides = f"#(\n{overrides}\n  ) " if overrides else ""
+    return (f"  crest_model {overrides}dut (\n"
             "      .pd(pd), .precharge(precharge), .fast_reset(fast_reset), .trim(trim), .out(out)\n"
             "  );\n")
 
 
 def simulate(parameters, body, folder, name):
     """Compile a testbench around the model with the given body and return its output."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     bench = folder / f"{name}.sv"
     bench.write_text("`timescale 1ns/1ps\n\n"
                      f"module {name};\n"
@@ -55,7 +81,8 @@ def simulate(parameters, body, folder, name):
     for command in (["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(bench)],
                     ["vvp", "-n", str(binary)]):
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        (folder / f"{name}.log").open("a").write(done.stdout + done.stderr)
+        with open(folder / f"{name}.log", "a") as log:
+            log.write(done.stdout + done.stderr)
         if done.returncode or re.search(r"(?im)\berror\b|\bwarning\b", done.stderr):
-            raise ModelError(f"{' '.join(command[:1])} failed on {bench.name}, see {name}.log")
+            raise ModelError(f"{command[0]} failed on {bench.name}, see {name}.log")
     return done.stdout
