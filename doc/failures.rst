@@ -152,6 +152,20 @@ Model wake-up slower than the channel
 Reset missed at time zero in Icarus
    A reset applied by declaration initialisers at time zero was missed by the flops, so every output read X at the first check of the reset test. The testbenches now assert ``rst_n`` and ``pd`` 30 ns after time zero.
 
+Real-number model
+-----------------
+
+Every entry below is from ``signoff sim signoff/crest.toml model --corner CORNER`` on the extracted core.
+
+Peak low with each block fitted alone
+   The model's 100 fC peak came out 1.0 to 1.7% low when each block was fitted on its own, because the first biquad loads ``pz`` and Rf is an RC line, so the lumped fits left a ripple of about 2% across the pulse band. The pole-zero and CR part is now refined together with the first biquad against the fitted CSA, and the second biquad together with the output RC, on the same .ac run (0.4 to 0.8%).
+
+Shaper noise taken for input capacitance
+   A point-by-point white plus 1/f fit let the shaper's noise pose as input capacitance (7.2 pF), and the model's ENC read 4% low at 20 pF. Each point is now weighted by its share of the output noise and the integral at each capacitance is held, which gives 2.9 to 3.2 pF and ENC within 1.3% at 2, 10 and 20 pF.
+
+Wake-up fit off at ss_cold
+   Three free exponentials cancelled each other with amplitudes up to 1 V, and the model was 9 mV off at ``ready`` at ss_cold. The model now holds the level reached at the end of each phase and settles through three equal poles and a slow part.
+
 Stock flow
 ----------
 
