@@ -131,7 +131,7 @@ ENC misses its limit at every corner. The input device, Rf and the CSA sink cont
 Noise against detector capacitance
 ----------------------------------
 
-The real-number model integrates ENC from its fitted series and parallel noise densities for any detector capacitance. The sweep below comes from the model and is compared at 10 pF with ``.noise`` of the transistor channel. ngspice's ``.noise`` sees the channel in its active state only, so switching noise of the sequencer is not included.
+The real-number model integrates ENC from its fitted series and parallel noise densities for any detector capacitance. The sweep below comes from the model, and the same runs compare it with ENC integrated from ``.noise`` of the transistor channel at 2, 10 and 20 pF. Every ENC figure is an estimate from ``.noise`` in the active state, so the switching noise of the clocked sequencer is not included.
 
 .. include:: enc_sweep.rst
 
@@ -142,7 +142,7 @@ The real-number model integrates ENC from its fitted series and parallel noise d
 Power-down and wake-up
 ----------------------
 
-While ``pd`` is high the bias mirrors and amplifiers are off, ``in`` is held at ``vref1`` and the output floats towards ``vssa``. ``pd`` reaches the power-down switches through kit gates, so power-down takes effect with the clock stopped.
+While ``pd`` is high the bias mirrors and amplifiers are off, the ``vref1`` replica is clamped to ``vssa`` and the closed bypass and precharge switches hold ``vref1`` and ``in`` there, and ``out`` sits near ``vssa``. ``pd`` reaches the power-down switches through kit gates, so power-down takes effect with the clock stopped.
 
 After ``pd`` falls the sequencer synchronises the release in two flops and counts bench clock periods from the first edge that samples it.
 
@@ -166,12 +166,12 @@ After ``pd`` falls the sequencer synchronises the release in two flops and count
 
 .. figure:: wake_timing.png
 
-   Release from power-down at tt with 100 fC at 11 us (extracted core).
+   Release from power-down at 1 us at tt, with 100 fC at 11 us (extracted core).
 
 Pole-zero trim
 --------------
 
-``trim4`` to ``trim0`` add binary-weighted segments to the pole-zero resistor Rpz. The code moves the conductance of Rpz in 31 steps of about 0.65% from -10% (00000) to +10% (11111) about the nominal code 10000. Too much Rpz conductance gives an overshoot in the tail, too little an undershoot. The pins are static and are read by the analog block directly.
+``trim4`` to ``trim0`` add binary-weighted segments to the pole-zero resistor Rpz. The code moves the conductance of Rpz in 31 steps of about 0.65% from -10% (00000) to +10% (11111) about the nominal code 10000. Too much Rpz conductance leaves a tail above the baseline, too little a tail below it. The pins are static and drive the segment switches through kit inverters.
 
 The code for a channel is chosen from two test charges:
 
@@ -184,7 +184,7 @@ The residual undershoot after this procedure is given in the table for ten misma
 Integration notes
 -----------------
 
-- The bench current must be 10 uA into ``ibias`` from a source at least 0.3 V above the pin. Every current in the channel is mirrored from it, so its error goes straight into the power and into the amplifiers' bandwidth.
+- The bench current must be 10 uA into ``ibias``. The pin sits at 0.39 V at tt (``channel`` testbench, extracted core), so the source needs its compliance above that. Every current in the channel is mirrored from it, so its error goes straight into the power and into the amplifiers' bandwidth.
 - The detector must draw the signal out of ``in`` (electrons, n-in-p strips). Positive charge drives the CSA towards ``vssa`` and is outside the range of the table.
 - The figures hold for a detector of 2 to 20 pF. The charge-loop phase margin is shown at both ends, and ENC grows with the capacitance as the sweep shows.
 - ``out`` is specified into 2 pF. A larger load lowers the output RC's bandwidth and moves the peaking time.
