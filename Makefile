@@ -4,7 +4,7 @@ CORNER ?= tt
 KIT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYCACHE ?= $(or $(TMPDIR),/tmp)/crest-pycache
 
-.PHONY: all test sim bench signoff crossings flow enc-sweep clean layout layout-png datasheet
+.PHONY: all test sim bench signoff crossings flow enc-sweep noise-floor clean layout layout-png datasheet
 
 all: cosim layout
 
@@ -64,6 +64,11 @@ enc-sweep: all
 	done; \
 	$(PYTHON) tools/enc_sweep.py build/enc_sweep $(ENC_CORNERS) --rst doc/enc_sweep.rst \
 		--csv doc/enc_sweep.csv && exit $$status
+
+# outside CI, about 10 minutes; the input device, the channel's charge
+# transfer and dc levels, written to doc/noise_floor_tables.rst
+noise-floor: all
+	studies/run
 
 clean:
 	rm -rf build
