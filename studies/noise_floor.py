@@ -194,6 +194,8 @@ def rss(*values):
 def table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
+        if len(row) != len(header):
+            raise FloorError(f"table row {row[0]!r} has {len(row)} cells for {len(header)} columns")
         lines.append(f"   * - {row[0]}")
         lines.extend(f"     - {cell}" for cell in row[1:])
     return "\n".join(lines) + "\n"
@@ -340,26 +342,51 @@ def main(argv=None):
                       "Device (e)"], rows))
 
     # best width per length, under the row and with the level shift
-    rows = []
     lengths = sorted({size["l_um"] for size in sizes["ff_hot"]})
+
+    def best_width(length, vsg_floor):
+        allowed = [size for size in sizes["ff_hot"]
+                   if size["l_um"] == length and size["vsg_v"] >= vsg_floor]
+        if not allowed:
+            return None
+        return min(allowed, key=lambda size: estimates[("ff_hot", size["index"])]["device"])
+
+    rows = []
+    for length in lengths:
+        size = best_width(length, vsg_min)
+        if size is None:
+            rows.append([f"{length:g}", "none"] + [""] * 8)
+            continue
+        flicker_10k = max(size["en_10k"] ** 2 - size["en_10m"] ** 2, 0) ** 0.5
+        flicker_100k = max(size["en_100k"] ** 2 - size["en_10m"] ** 2, 0) ** 0.5
+        rows.append([f"{length:g}", f"{size['w_um']:.0f}", f"{1e3 * size['vsg_v']:.0f}",
+                     f"{1e9 * size['en_10m']:.2f}", f"{1e9 * flicker_10k:.1f}", f"{1e9 * flicker_100k:.2f}",
+                     f"{size['ig_na']:.2f}", f"{size['cgg_pf']:.2f}",
+                     f"{estimates[('tt', size['index'])]['device']:.0f}",
+                     f"{estimates[('ff_hot', size['index'])]['device']:.0f}"])
+    out.append("The widths swept are 100 to 3000 um at each length. Per length, the width with the lowest "
+               "device ENC at ff_hot among those that keep the headroom row, with the device figures at "
+               "ff_hot and the estimated device ENC in electrons rms.\n")
+    out.append(table(["L (um)", "W (um)", "VSG (mV)", "White at 10 MHz (nV/rtHz)",
+                      "Flicker at 10 kHz (nV/rtHz)", "Flicker at 100 kHz (nV/rtHz)", "Gate current (nA)",
+                      "Gate capacitance (pF)", "Device, tt (e)", "Device, ff_hot (e)"], rows))
+
+    rows = []
     for length in lengths:
         row = [f"{length:g}"]
-        for vsg_floor in (vsg_min,) + tuple(vsg_min - shift for shift in SHIFTS):
-            allowed = [size for size in sizes["ff_hot"]
-                       if size["l_um"] == length and size["vsg_v"] >= vsg_floor]
-            if not allowed:
-                row += ["none", "", ""]
+        for shift in SHIFTS:
+            size = best_width(length, vsg_min - shift)
+            if size is None:
+                row += ["none", "", "", ""]
                 continue
-            size = min(allowed, key=lambda size: estimates[("ff_hot", size["index"])]["device"])
-            row += [f"{size['w_um']:.0f}", f"{estimates[('tt', size['index'])]['device']:.0f}",
+            row += [f"{size['w_um']:.0f}", f"{1e3 * size['vsg_v']:.0f}",
+                    f"{estimates[('tt', size['index'])]['device']:.0f}",
                     f"{estimates[('ff_hot', size['index'])]['device']:.0f}"]
         rows.append(row)
-    out.append("The widths swept are 100 to 3000 um at each length. Per length, the width with the lowest "
-               "device ENC at ff_hot among those whose VSG at ff_hot keeps the headroom row (and with a "
-               "level shift of 0.15 or 0.20 V, that much less VSG), with its estimated device ENC in "
-               "electrons rms.\n")
-    out.append(table(["L (um)", "W, row (um)", "tt (e)", "ff_hot (e)", "W, 0.15 V shift (um)", "tt (e)",
-                      "ff_hot (e)", "W, 0.20 V shift (um)", "tt (e)", "ff_hot (e)"], rows))
+    out.append("\nThe same with a level shift of 0.15 or 0.20 V, which lowers the VSG needed at ff_hot by "
+               "as much.\n")
+    out.append(table(["L (um)", "W, 0.15 V (um)", "VSG at ff_hot (mV)", "tt (e)", "ff_hot (e)",
+                      "W, 0.20 V (um)", "VSG at ff_hot (mV)", "tt (e)", "ff_hot (e)"], rows))
 
     # check of the estimate on the landed device
     rows = []
