@@ -8,7 +8,7 @@ Method
 
 The input device is simulated alone (``floor_device``, studies/input_device.sp) at 800 uA, with its drain held at 0.41 V (the fold level at tt) and its gate set by a DC sweep. Widths of 100 to 3000 um in 10 um fingers and lengths of 0.13 to 1.6 um are swept. The device's drain current is sensed by a current-controlled source, so that ``.noise`` refers its noise to the gate.
 
-The headroom row is met at ff_hot with 210 mV to spare on the extracted core, 10 mV more than the row asks, while the landed device (390/0.6 um) needs 449 mV of VSG at 800 uA. Because the output follows ``in``, every millivolt of VSG given up costs a millivolt of headroom. A size keeps the row if its VSG at ff_hot is 440 mV or more.
+At ff_hot the extracted core has 210 mV of headroom (the worse of 2 and 20 pF), 10 mV above the row, with the landed device (390/0.6 um), whose VSG at 800 uA is 449 mV. Because the output follows ``in``, every millivolt of VSG given up costs a millivolt of headroom. A size keeps the row if its VSG at ff_hot is 440 mV or more.
 
 The ENC of a size in the channel is an estimate. The device's input-referred spectrum is placed in series with the gate and multiplied by the capacitance at ``in`` (10 pF detector, 0.1 pF of the injection capacitor, Cf and the device's gate capacitance). Its gate current is counted as shot noise into ``in``. Both are weighted by the channel's own charge transfer, which ``floor_channel`` (studies/channel.sp, the ``noise`` testbench with its input-referred spectrum kept) measures at the same corner. The channel netlist is not changed, so the noise is not injected in the channel's ``.noise``. For the landed device the estimate reads 3 to 4% low on flicker and 4 to 9% high on thermal noise against the ``noise`` run, and matches it on the 1 nA leakage. The thermal figure reads high because the 10 MHz density still holds some flicker noise. The gate shot noise reads 23% low at ff_hot, where PSP counts the shot noise of each tunnelling current while the estimate takes the net gate current.
 
