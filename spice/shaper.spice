@@ -15,7 +15,7 @@ xdiv_bot3  vdiv_m2 vbl vssa rppd w=0.5u l=388.2u b=0
 * no charge when they are joined, however short the power-down. The join must
 * come while vref1 is still held through its filter bypass, because it pulls
 * vref1 and vbl by up to 0.2 V.
-xref2_r    vdiv vssa vref2c vdda sg13_lv_pmos w=0.15u l=60u     ; about 20 Mohm at tt
+xref2_r    vdiv vdda vref2c vssa sg13_lv_nmos w=0.15u l=15u     ; about 1 Mohm, keeps the amp2 gate current offset near 0.3 mV
 xref2_top1 vref1 vref2c cap_cmim w=100u l=100u
 xref2_top2 vref1 vref2c cap_cmim w=100u l=100u
 xref2_top3 vref1 vref2c cap_cmim w=100u l=100u
