@@ -83,14 +83,17 @@ xcb1       b1 vssa cap_cmim w=57.7u l=57.7u         ; lowers the loop gain at cr
 .ends
 
 .subckt shaper_net2 v1 o2 b2 out vssa
-xr4        v1 a2 vssa rppd w=1u l=29.97u b=0
-xr5a       a2 a2_m1 vssa rppd w=1u l=29.97u b=0
-xr5b       a2_m1 a2_m2 vssa rppd w=1u l=29.97u b=0
-xr5c       a2_m2 o2 vssa rppd w=1u l=29.97u b=0
-xr6        a2 b2 vssa rppd w=1u l=30.86u b=0
-xc3a       a2 vssa cap_cmim w=99.26u l=99.26u
-xc3b       a2 vssa cap_cmim w=99.26u l=99.26u
-xc4        o2 b2 cap_cmim w=61.56u l=61.56u
+xr4        v1 a2 vssa rppd w=2u l=28.27u b=0
+xr5a       a2 a2_m1 vssa rppd w=2u l=29.97u b=0
+xr5b       a2_m1 a2_m2 vssa rppd w=2u l=29.97u b=0
+xr5c       a2_m2 o2 vssa rppd w=2u l=29.97u b=0
+xr6        a2 b2 vssa rppd w=2u l=30.86u b=0
+xc3a       a2 vssa cap_cmim w=100.55u l=100.55u
+xc3b       a2 vssa cap_cmim w=100.55u l=100.55u
+xc3c       a2 vssa cap_cmim w=100.55u l=100.55u
+xc3d       a2 vssa cap_cmim w=100.55u l=100.55u
+xc4a       o2 b2 cap_cmim w=60.77u l=60.77u
+xc4b       o2 b2 cap_cmim w=60.77u l=60.77u
 xload2     o2 vssa cap_cmim w=77u l=77u         ; keeps the load capacitive where the output filter turns resistive
 cw_o2      o2 vssa 20f
 
