@@ -63,12 +63,12 @@ xnet2      v1 o2 b2 out vssa shaper_net2
 * amplifier sizes, shared with the amplifier bench
 .subckt shaper_amp_first vdda vssa inp inn out ibp pd pdb pre preb
 xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
-+ ntail=16 nbleed=6 lbleed=2u wp=800u lp=0.5u ngp=80 wd=4u ld=1u b=7 wo=28u lo=1u
++ ntail=24 nbleed=10 lbleed=2u wp=800u lp=0.5u ngp=80 wd=4u ld=1u b=5 wo=20u lo=1u
 .ends
 
 .subckt shaper_amp_second vdda vssa inp inn out ibp pd pdb pre preb
 xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
-+ ntail=12 nbleed=4 lbleed=3u wp=400u lp=0.5u ngp=40 wd=6u ld=1u b=4 wo=16u lo=1u wbat=20u
++ ntail=18 nbleed=7 lbleed=3u wp=400u lp=1u ngp=40 wd=6u ld=1u b=3 wo=12u lo=1u wbat=20u
 .ends
 
 .subckt shaper_net1 pz v1 b1 vssa
