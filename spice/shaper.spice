@@ -68,7 +68,7 @@ xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
 
 .subckt shaper_amp_second vdda vssa inp inn out ibp pd pdb pre preb
 xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
-+ ntail=18 nbleed=7 lbleed=3u wp=400u lp=1u ngp=40 wd=6u ld=1u b=3 wo=12u lo=1u wbat=20u
++ ntail=18 nbleed=7 lbleed=3u wp=400u lp=1u ngp=40 wd=6u ld=1u b=4 wo=16u lo=1u wbat=20u
 .ends
 
 .subckt shaper_net1 pz v1 b1 vssa
