@@ -63,7 +63,7 @@ xnet2      v1 o2 b2 out vssa shaper_net2
 * amplifier sizes, shared with the amplifier bench
 .subckt shaper_amp_first vdda vssa inp inn out ibp pd pdb pre preb
 xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
-+ ntail=24 nbleed=10 lbleed=2u wp=800u lp=0.5u ngp=80 wd=4u ld=1u b=5 wo=20u lo=1u
++ ntail=22 nbleed=9 lbleed=2u wp=800u lp=0.5u ngp=80 wd=4u ld=1u b=6 wo=24u lo=1u
 .ends
 
 .subckt shaper_amp_second vdda vssa inp inn out ibp pd pdb pre preb
