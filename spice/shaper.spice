@@ -94,7 +94,7 @@ xc3c       a2 vssa cap_cmim w=100.55u l=100.55u
 xc3d       a2 vssa cap_cmim w=100.55u l=100.55u
 xc4a       o2 b2 cap_cmim w=60.77u l=60.77u
 xc4b       o2 b2 cap_cmim w=60.77u l=60.77u
-xload2     o2 vssa cap_cmim w=77u l=77u         ; keeps the load capacitive where the output filter turns resistive
+xload2     o2 vssa cap_cmim w=89u l=89u         ; keeps the load capacitive where the output filter turns resistive
 cw_o2      o2 vssa 20f
 
 * output filter, keeps the amp2 noise above the pulse band off out
