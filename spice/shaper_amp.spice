@@ -10,11 +10,11 @@ xnbias_src nbias ibp snb vdda sg13_lv_pmos w=4u l=0.5u
 xnbias     nbias nbias vssa vssa sg13_lv_nmos w=1u l={2*lbleed}   ; twice the bleed length, so each 1 um bleed finger carries 10 ua
 
 * bias filters, bypassed during precharge
-xnfilt     nbias vdda nbias_f vssa sg13_lv_nmos w=0.15u l=40u
+xnfilt     nbias vdda nbias_f vssa sg13_lv_nmos w=0.15u l=20u
 xnfilt_byp nbias pre nbias_f vssa sg13_lv_nmos w=2u l=0.13u   ; transmission gates, since either half alone
 xnfilt_bypp nbias preb nbias_f vdda sg13_lv_pmos w=4u l=0.13u ; barely conducts at ss_cold
 xnfilt_c   nbias_f vssa cap_cmim w=50u l=50u
-xpfilt     ibp vssa pbias_f vdda sg13_lv_pmos w=0.15u l=40u
+xpfilt     ibp vssa pbias_f vdda sg13_lv_pmos w=0.15u l=20u
 xpfilt_byp ibp preb pbias_f vdda sg13_lv_pmos w=4u l=0.13u
 xpfilt_bypn ibp pre pbias_f vssa sg13_lv_nmos w=2u l=0.13u
 xpfilt_c   pbias_f vdda cap_cmim w=50u l=50u
