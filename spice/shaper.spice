@@ -63,12 +63,12 @@ xnet2      v1 o2 b2 out vssa shaper_net2
 * amplifier sizes, shared with the amplifier bench
 .subckt shaper_amp_first vdda vssa inp inn out ibp pd pdb pre preb
 xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
-+ ntail=16 nbleed=6 lbleed=2u wp=800u lp=0.5u ngp=80 wd=4u ld=1u b=7 wo=28u lo=1u
++ ntail=22 nbleed=9 lbleed=2u wp=800u lp=0.5u ngp=80 wd=4u ld=1u b=6 wo=24u lo=1u
 .ends
 
 .subckt shaper_amp_second vdda vssa inp inn out ibp pd pdb pre preb
 xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
-+ ntail=12 nbleed=4 lbleed=3u wp=400u lp=0.5u ngp=40 wd=6u ld=1u b=4 wo=16u lo=1u wbat=20u
++ ntail=18 nbleed=7 lbleed=3u wp=400u lp=1u ngp=40 wd=6u ld=1u b=4 wo=16u lo=1u wbat=20u
 .ends
 
 .subckt shaper_net1 pz v1 b1 vssa
@@ -83,15 +83,18 @@ xcb1       b1 vssa cap_cmim w=57.7u l=57.7u         ; lowers the loop gain at cr
 .ends
 
 .subckt shaper_net2 v1 o2 b2 out vssa
-xr4        v1 a2 vssa rppd w=1u l=29.97u b=0
-xr5a       a2 a2_m1 vssa rppd w=1u l=29.97u b=0
-xr5b       a2_m1 a2_m2 vssa rppd w=1u l=29.97u b=0
-xr5c       a2_m2 o2 vssa rppd w=1u l=29.97u b=0
-xr6        a2 b2 vssa rppd w=1u l=30.86u b=0
-xc3a       a2 vssa cap_cmim w=99.26u l=99.26u
-xc3b       a2 vssa cap_cmim w=99.26u l=99.26u
-xc4        o2 b2 cap_cmim w=61.56u l=61.56u
-xload2     o2 vssa cap_cmim w=77u l=77u         ; keeps the load capacitive where the output filter turns resistive
+xr4        v1 a2 vssa rppd w=2u l=28.27u b=0
+xr5a       a2 a2_m1 vssa rppd w=2u l=29.97u b=0
+xr5b       a2_m1 a2_m2 vssa rppd w=2u l=29.97u b=0
+xr5c       a2_m2 o2 vssa rppd w=2u l=29.97u b=0
+xr6        a2 b2 vssa rppd w=2u l=30.86u b=0
+xc3a       a2 vssa cap_cmim w=100.55u l=100.55u
+xc3b       a2 vssa cap_cmim w=100.55u l=100.55u
+xc3c       a2 vssa cap_cmim w=100.55u l=100.55u
+xc3d       a2 vssa cap_cmim w=100.55u l=100.55u
+xc4a       o2 b2 cap_cmim w=60.77u l=60.77u
+xc4b       o2 b2 cap_cmim w=60.77u l=60.77u
+xload2     o2 vssa cap_cmim w=89u l=89u         ; keeps the load capacitive where the output filter turns resistive
 cw_o2      o2 vssa 20f
 
 * output filter, keeps the amp2 noise above the pulse band off out
