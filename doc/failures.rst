@@ -87,6 +87,18 @@ Mirror poles in the second loop
 Gain below the window
    The channel gave 2.20 mV/fC at tt (``channel``). The second biquad's resistors were recomputed for 13.7% more gain at the same pole frequency and quality factor, which gives 2.49 mV/fC.
 
+Gain below the window after the impedance halving
+   Both amplifiers lost about 3.3 dB of open-loop gain into the halved r4 and r5, and the gain read 2.307 mV/fC at tt (``noise``). r4 was shortened by 6% and 2.5% of c4 moved to c3 at the same f0, which gives 2.428 mV/fC.
+
+Full-scale compression with a lower mirror ratio
+   With the second amplifier's output mirror ratio at 3 its quiescent output current fell to about 56 uA, and INL rose from 0.128% to 0.338% at tt (``linearity``). The ratio of 4 and the 16 um output device were restored (0.207%).
+
+First amplifier bandwidth at ff_hot after the pair rework
+   With the output mirror ratio at 5, first_amp_gbw read 59.3 MHz at ff_hot (``shaper_amp``). Tail current was traded for mirror ratio at the same power (62.6 MHz).
+
+Second loop short of margin on cold fast devices after the pair rework
+   With 1.5 times the pair current the second loop had 58.75 degrees at ff_hot and -20 C (``shaper --at temp=-20``). Its load capacitor was raised from 77 um to 89 um (64.5 degrees).
+
 Baseline off after a short power-down
    A power-down of a few microseconds during the wake-up or in active mode, or one of 40 ns, left ``out`` 60 to 310 mV below settled 10 us after the last release (``short_powerdown``, tt). Power-down reset ``vref2c`` to vssa, but a short pulse left part of the charge on ``vref1`` and ``vbl``, so the divider came back with a charge that the release did not redefine. Each divider capacitor is now shorted across its own plates while precharge is asserted, and the two are joined afterwards, so the divider holds no charge however short the power-down.
 
@@ -114,6 +126,13 @@ ENC is 468 to 589 e against 350 e (``noise``, every corner), and stays on the pe
 2. CSA: longer sink, load and mirror, a wider sink foot switch and gate filter variants, 420 to 438 e in the CSA parts.
 3. CSA: input lengths from 0.4 to 0.8 um at constant VSG, 419 to 443 e. The 390 um by 0.6 um device is kept for 210 mV of headroom at ff_hot.
 4. Shaper: symmetric amplifiers, a lower-impedance pole set, an output filter after the second amplifier and ``vref2`` tracking ``vref1``, which took the shaper and reference parts from 1244 e to 301 e at tt.
+
+The rework that followed the floor analysis (doc/noise_floor.rst) is recorded below, each attempt with the ``noise`` run that measured it (``signoff sim signoff/crest.toml noise --corner CORNER``, shaper as schematic, csa_core extracted unless stated).
+
+5. Shaper: ``vref2`` DC path lengthened to a 0.15 um by 60 um PMOS of about 20 Mohm. ENC 524.7, 462.9 and 590.0 e (tt, ss_cold, ff_hot), the path itself 79.7 e at tt against 63.6 e before. Its noise is the kT/C of the 60 pF divider between 100 Hz and 3 kHz, which reaches ``out`` at the second biquad's gain and falls only with a path corner under about 10 Hz. That needs some 300 Mohm, which the second amplifier's gate current (40 to 60 pA at tt) would turn into a baseline shift. Undone.
+6. Shaper: second biquad at half its impedance level (r4, r5 and r6 twice as wide, c3 and c4 doubled, r4 6% shorter and 2.5% of c4 moved to c3 to restore the gain). ENC 514.7, 458.1 and 578.6 e. At tt r6 went from 117.9 to 84.0 e, r4 from 67.3 to 46.5 e, and each r5 section from 23.7 to 16.9 e. Both amplifiers lost about 3 dB of open-loop gain into the heavier load.
+7. Shaper: larger pairs at more current (first amplifier tail 16 to 22 units and bleed 6 to 9 at a mirror ratio of 6, second amplifier tail 12 to 18 units and bleed 4 to 7 with 1 um pair length, its load capacitor raised to 89 um). ENC 507.1, 450.5 and 574.0 e. At tt the amplifiers went from 124.6 to 110.2 e and from 129 to 114 e. Active power rose to 1.940 mW at tt. The first biquad cannot follow, because Cd fixes rd and the pole set fixes r2 and r3 with it (rd, r2 and r3 give 161 e at tt), and its gain cannot rise because ``v1`` already swings from 0.66 to 0.28 V at 200 fC.
+8. Shaper: amplifier bias filters doubled to 40 um. ENC 507.1 e at tt and 574.3 e at ff_hot, no change. Undone.
 
 The input device's VSG is pinned by the headroom at ff_hot (``in`` at most 0.9 V), so its gm is about 8 mA/V at 800 uA, and the input device alone gives about 300 e. Rf adds about 160 e of channel noise through its minimum width. rd, which is tied to Cd by the pole set, adds about 100 e, and the biquad resistors about 120 e each.
 
