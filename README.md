@@ -101,16 +101,16 @@ The project needs the `signoff` command of this machine, which judges every benc
 
 ## Shaper amplifier output current
 
-The `shaper_amp` bench steps each amplifier's input by 50 mV of either sign, open loop into its real load, and prints the peak output current against the quiescent current of its class-A output branch. The quasi-floating-gate helpers run at a tenth of the diode current, so the class-AB boost is small, and the ratio is under 3 in all but two directions (schematic, `signoff sim signoff/crest.toml shaper_amp --corner CORNER`, 2026-12-24).
+The `shaper_amp` bench steps each amplifier's input by 50 mV of either sign, open loop into its real load, and prints the peak output current against the quiescent current of its class-A output branch. The quasi-floating-gate helpers run at a tenth of the diode current, so the class-AB boost is small. The ratio lies between 1.86 and 4.03 (schematic, `signoff sim signoff/crest.toml shaper_amp --corner CORNER` on the reworked amplifiers, 2026-12-24).
 
 | Amplifier | Corner | Quiescent (uA) | Peak source (uA) | Ratio | Peak sink (uA) | Ratio |
 |---|---|---|---|---|---|---|
-| first | tt | 124.5 | 313.5 | 2.52 | 378.7 | 3.04 |
-| first | ss_cold | 117.3 | 300.8 | 2.56 | 372.5 | 3.18 |
-| first | ff_hot | 137.9 | 274.0 | 1.99 | 357.1 | 2.59 |
-| second | tt | 75.2 | 174.3 | 2.32 | 202.7 | 2.69 |
-| second | ss_cold | 65.3 | 163.6 | 2.51 | 192.5 | 2.95 |
-| second | ff_hot | 93.6 | 162.0 | 1.73 | 185.4 | 1.98 |
+| first | tt | 103.3 | 308.1 | 2.98 | 395.6 | 3.83 |
+| first | ss_cold | 98.8 | 280.4 | 2.84 | 398.4 | 4.03 |
+| first | ff_hot | 117.0 | 273.6 | 2.34 | 365.2 | 3.12 |
+| second | tt | 70.3 | 188.8 | 2.69 | 226.1 | 3.22 |
+| second | ss_cold | 60.2 | 174.0 | 2.89 | 215.9 | 3.59 |
+| second | ff_hot | 94.4 | 175.8 | 1.86 | 209.0 | 2.21 |
 
 ## Ports of crest_channel
 
