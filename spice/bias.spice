@@ -38,5 +38,12 @@ xcbl3     vbl vssa cap_cmim w=81.65u l=81.65u
 xcbl4     vbl vssa cap_cmim w=81.65u l=81.65u
 
 * reset gate bias
-xrst      vg_rst vdda vssa vssa sg13_lv_nmos w=1u l=0.13u  ; vg_rst held at vssa
+* vg_rst sits one replica VSG below vrep, which follows in, so the overdrive of Rf
+* and of every copy is set by the replica current rather than by the supply.
+xsink_rg  drg ibias vssa vssa sg13_lv_nmos w=0.3u l=10u    ; about 190 na at typical
+xcut_rg   vg_rst pdb drg vssa sg13_lv_nmos w=0.3u l=0.13u
+xrg       vg_rst vg_rst vrep vrep sg13_lv_pmos w=9u l=5u ng=60 ; sixty rf sections side by side, rf near 22 mohm
+xcrg1     vg_rst vssa cap_cmim w=36.5u l=36.5u              ; 2 pf, holds vg_rst while out moves the copies' gates
+xcrg2     vg_rst vssa cap_cmim w=36.5u l=36.5u
+xrst      vg_rst pd vssa vssa sg13_lv_nmos w=1u l=0.13u    ; vg_rst at vssa in power-down
 .ends

@@ -46,7 +46,7 @@ xqfgpre qfg frst vbq vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * miller compensation
 xcc mid cz cap_cmim w=60u l=60u                              ; 5.4 pF
-xrz cz out vssa rppd w=0.5u l=4u b=0                       ; zero near the output pole
+xrz cz out vssa rppd w=0.5u l=3.5u b=0                     ; zero near the output pole
 
 * power-down pull-ups and clamps
 xpuload load pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -57,14 +57,15 @@ xpdvcn vcn pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpdvbq vbq pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * feedback
-* Rf is drawn as four series sections, and so is every Rpz copy. A single
-* 160 um device is one quasi-static channel, which puts a negative C/6 of its
-* 250 fF gate across Cf and raises the charge gain by 3 to 5%.
+* Rf is four short sections at the small overdrive that the vg_rst replica sets,
+* so its gate stays near 30 fF and Rf acts as a lumped resistor across the shaper
+* band. Series sections also keep the negative C/6 of one quasi-static channel
+* off Cf. Every Rpz copy is drawn the same way.
 xcf out in cap_cmim w=25.8u l=25.8u                          ; 1 pF unit, 1 mV/fC
-xrf1 in vg_rst rf1 out sg13_lv_pmos w=0.15u l=40u ng=1       ; 20 Mohm triode at typical, well on the output side
-xrf2 rf1 vg_rst rf2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrf3 rf2 vg_rst rf3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrf4 rf3 vg_rst out out sg13_lv_pmos w=0.15u l=40u ng=1
+xrf1 in vg_rst rf1 out sg13_lv_pmos w=0.15u l=5u ng=1        ; 6 Mohm at the replica overdrive, well on the output side
+xrf2 rf1 vg_rst rf2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrf3 rf2 vg_rst rf3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrf4 rf3 vg_rst out out sg13_lv_pmos w=0.15u l=5u ng=1
 
 * Note that every Rpz copy and segment keeps its well on out like Rf, so a copy's
 * conductance follows the same source voltage as Rf during a large pulse.
@@ -98,154 +99,154 @@ xcd19 out pz cap_cmim w=25.8u l=25.8u
 xcd20 out pz cap_cmim w=25.8u l=25.8u
 
 * pole-zero resistor, fixed copies of rf
-xrpz1_1 out vg_rst rpz1_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz1_2 rpz1_1 vg_rst rpz1_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz1_3 rpz1_2 vg_rst rpz1_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz1_4 rpz1_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz2_1 out vg_rst rpz2_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz2_2 rpz2_1 vg_rst rpz2_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz2_3 rpz2_2 vg_rst rpz2_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz2_4 rpz2_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz3_1 out vg_rst rpz3_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz3_2 rpz3_1 vg_rst rpz3_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz3_3 rpz3_2 vg_rst rpz3_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz3_4 rpz3_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz4_1 out vg_rst rpz4_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz4_2 rpz4_1 vg_rst rpz4_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz4_3 rpz4_2 vg_rst rpz4_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz4_4 rpz4_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz5_1 out vg_rst rpz5_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz5_2 rpz5_1 vg_rst rpz5_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz5_3 rpz5_2 vg_rst rpz5_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz5_4 rpz5_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz6_1 out vg_rst rpz6_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz6_2 rpz6_1 vg_rst rpz6_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz6_3 rpz6_2 vg_rst rpz6_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz6_4 rpz6_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz7_1 out vg_rst rpz7_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz7_2 rpz7_1 vg_rst rpz7_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz7_3 rpz7_2 vg_rst rpz7_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz7_4 rpz7_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz8_1 out vg_rst rpz8_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz8_2 rpz8_1 vg_rst rpz8_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz8_3 rpz8_2 vg_rst rpz8_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz8_4 rpz8_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz9_1 out vg_rst rpz9_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz9_2 rpz9_1 vg_rst rpz9_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz9_3 rpz9_2 vg_rst rpz9_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz9_4 rpz9_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz10_1 out vg_rst rpz10_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz10_2 rpz10_1 vg_rst rpz10_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz10_3 rpz10_2 vg_rst rpz10_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz10_4 rpz10_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz11_1 out vg_rst rpz11_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz11_2 rpz11_1 vg_rst rpz11_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz11_3 rpz11_2 vg_rst rpz11_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz11_4 rpz11_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz12_1 out vg_rst rpz12_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz12_2 rpz12_1 vg_rst rpz12_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz12_3 rpz12_2 vg_rst rpz12_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz12_4 rpz12_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz13_1 out vg_rst rpz13_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz13_2 rpz13_1 vg_rst rpz13_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz13_3 rpz13_2 vg_rst rpz13_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz13_4 rpz13_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz14_1 out vg_rst rpz14_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz14_2 rpz14_1 vg_rst rpz14_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz14_3 rpz14_2 vg_rst rpz14_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz14_4 rpz14_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz15_1 out vg_rst rpz15_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz15_2 rpz15_1 vg_rst rpz15_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz15_3 rpz15_2 vg_rst rpz15_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz15_4 rpz15_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz16_1 out vg_rst rpz16_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz16_2 rpz16_1 vg_rst rpz16_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz16_3 rpz16_2 vg_rst rpz16_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz16_4 rpz16_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz17_1 out vg_rst rpz17_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz17_2 rpz17_1 vg_rst rpz17_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz17_3 rpz17_2 vg_rst rpz17_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz17_4 rpz17_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz18_1 out vg_rst rpz18_1 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz18_2 rpz18_1 vg_rst rpz18_2 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz18_3 rpz18_2 vg_rst rpz18_3 out sg13_lv_pmos w=0.15u l=40u ng=1
-xrpz18_4 rpz18_3 vg_rst pz out sg13_lv_pmos w=0.15u l=40u ng=1
+xrpz1_1 out vg_rst rpz1_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz1_2 rpz1_1 vg_rst rpz1_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz1_3 rpz1_2 vg_rst rpz1_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz1_4 rpz1_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz2_1 out vg_rst rpz2_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz2_2 rpz2_1 vg_rst rpz2_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz2_3 rpz2_2 vg_rst rpz2_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz2_4 rpz2_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz3_1 out vg_rst rpz3_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz3_2 rpz3_1 vg_rst rpz3_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz3_3 rpz3_2 vg_rst rpz3_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz3_4 rpz3_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz4_1 out vg_rst rpz4_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz4_2 rpz4_1 vg_rst rpz4_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz4_3 rpz4_2 vg_rst rpz4_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz4_4 rpz4_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz5_1 out vg_rst rpz5_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz5_2 rpz5_1 vg_rst rpz5_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz5_3 rpz5_2 vg_rst rpz5_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz5_4 rpz5_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz6_1 out vg_rst rpz6_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz6_2 rpz6_1 vg_rst rpz6_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz6_3 rpz6_2 vg_rst rpz6_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz6_4 rpz6_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz7_1 out vg_rst rpz7_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz7_2 rpz7_1 vg_rst rpz7_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz7_3 rpz7_2 vg_rst rpz7_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz7_4 rpz7_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz8_1 out vg_rst rpz8_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz8_2 rpz8_1 vg_rst rpz8_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz8_3 rpz8_2 vg_rst rpz8_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz8_4 rpz8_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz9_1 out vg_rst rpz9_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz9_2 rpz9_1 vg_rst rpz9_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz9_3 rpz9_2 vg_rst rpz9_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz9_4 rpz9_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz10_1 out vg_rst rpz10_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz10_2 rpz10_1 vg_rst rpz10_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz10_3 rpz10_2 vg_rst rpz10_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz10_4 rpz10_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz11_1 out vg_rst rpz11_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz11_2 rpz11_1 vg_rst rpz11_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz11_3 rpz11_2 vg_rst rpz11_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz11_4 rpz11_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz12_1 out vg_rst rpz12_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz12_2 rpz12_1 vg_rst rpz12_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz12_3 rpz12_2 vg_rst rpz12_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz12_4 rpz12_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz13_1 out vg_rst rpz13_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz13_2 rpz13_1 vg_rst rpz13_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz13_3 rpz13_2 vg_rst rpz13_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz13_4 rpz13_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz14_1 out vg_rst rpz14_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz14_2 rpz14_1 vg_rst rpz14_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz14_3 rpz14_2 vg_rst rpz14_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz14_4 rpz14_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz15_1 out vg_rst rpz15_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz15_2 rpz15_1 vg_rst rpz15_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz15_3 rpz15_2 vg_rst rpz15_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz15_4 rpz15_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz16_1 out vg_rst rpz16_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz16_2 rpz16_1 vg_rst rpz16_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz16_3 rpz16_2 vg_rst rpz16_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz16_4 rpz16_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz17_1 out vg_rst rpz17_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz17_2 rpz17_1 vg_rst rpz17_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz17_3 rpz17_2 vg_rst rpz17_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz17_4 rpz17_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz18_1 out vg_rst rpz18_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz18_2 rpz18_1 vg_rst rpz18_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz18_3 rpz18_2 vg_rst rpz18_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz18_4 rpz18_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
 
-* pole-zero resistor, trim segments of 2 to 32 sections of 38.75 um (64/31 down to 4/31 of a copy)
-xseg4_1 out gate4 seg4_1 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg4_2 seg4_1 gate4 pz out sg13_lv_pmos w=0.15u l=38.75u ng=1
+* pole-zero resistor, trim segments of 2 to 32 sections of 4.845 um (64/31 down to 4/31 of a copy)
+xseg4_1 out gate4 seg4_1 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg4_2 seg4_1 gate4 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xon4 gate4 trim4 vg_rst vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xonb4 gate4 trimb4 vg_rst vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff4 gate4 trim4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
-xseg3_1 out gate3 seg3_1 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg3_2 seg3_1 gate3 seg3_2 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg3_3 seg3_2 gate3 seg3_3 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg3_4 seg3_3 gate3 pz out sg13_lv_pmos w=0.15u l=38.75u ng=1
+xseg3_1 out gate3 seg3_1 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg3_2 seg3_1 gate3 seg3_2 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg3_3 seg3_2 gate3 seg3_3 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg3_4 seg3_3 gate3 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xon3 gate3 trim3 vg_rst vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xonb3 gate3 trimb3 vg_rst vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff3 gate3 trim3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
-xseg2_1 out gate2 seg2_1 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg2_2 seg2_1 gate2 seg2_2 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg2_3 seg2_2 gate2 seg2_3 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg2_4 seg2_3 gate2 seg2_4 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg2_5 seg2_4 gate2 seg2_5 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg2_6 seg2_5 gate2 seg2_6 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg2_7 seg2_6 gate2 seg2_7 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg2_8 seg2_7 gate2 pz out sg13_lv_pmos w=0.15u l=38.75u ng=1
+xseg2_1 out gate2 seg2_1 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg2_2 seg2_1 gate2 seg2_2 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg2_3 seg2_2 gate2 seg2_3 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg2_4 seg2_3 gate2 seg2_4 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg2_5 seg2_4 gate2 seg2_5 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg2_6 seg2_5 gate2 seg2_6 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg2_7 seg2_6 gate2 seg2_7 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg2_8 seg2_7 gate2 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xon2 gate2 trim2 vg_rst vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xonb2 gate2 trimb2 vg_rst vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff2 gate2 trim2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
-xseg1_1 out gate1 seg1_1 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_2 seg1_1 gate1 seg1_2 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_3 seg1_2 gate1 seg1_3 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_4 seg1_3 gate1 seg1_4 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_5 seg1_4 gate1 seg1_5 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_6 seg1_5 gate1 seg1_6 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_7 seg1_6 gate1 seg1_7 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_8 seg1_7 gate1 seg1_8 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_9 seg1_8 gate1 seg1_9 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_10 seg1_9 gate1 seg1_10 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_11 seg1_10 gate1 seg1_11 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_12 seg1_11 gate1 seg1_12 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_13 seg1_12 gate1 seg1_13 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_14 seg1_13 gate1 seg1_14 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_15 seg1_14 gate1 seg1_15 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg1_16 seg1_15 gate1 pz out sg13_lv_pmos w=0.15u l=38.75u ng=1
+xseg1_1 out gate1 seg1_1 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_2 seg1_1 gate1 seg1_2 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_3 seg1_2 gate1 seg1_3 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_4 seg1_3 gate1 seg1_4 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_5 seg1_4 gate1 seg1_5 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_6 seg1_5 gate1 seg1_6 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_7 seg1_6 gate1 seg1_7 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_8 seg1_7 gate1 seg1_8 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_9 seg1_8 gate1 seg1_9 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_10 seg1_9 gate1 seg1_10 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_11 seg1_10 gate1 seg1_11 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_12 seg1_11 gate1 seg1_12 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_13 seg1_12 gate1 seg1_13 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_14 seg1_13 gate1 seg1_14 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_15 seg1_14 gate1 seg1_15 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_16 seg1_15 gate1 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xon1 gate1 trim1 vg_rst vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xonb1 gate1 trimb1 vg_rst vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff1 gate1 trim1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
-xseg0_1 out gate0 seg0_1 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_2 seg0_1 gate0 seg0_2 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_3 seg0_2 gate0 seg0_3 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_4 seg0_3 gate0 seg0_4 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_5 seg0_4 gate0 seg0_5 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_6 seg0_5 gate0 seg0_6 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_7 seg0_6 gate0 seg0_7 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_8 seg0_7 gate0 seg0_8 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_9 seg0_8 gate0 seg0_9 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_10 seg0_9 gate0 seg0_10 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_11 seg0_10 gate0 seg0_11 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_12 seg0_11 gate0 seg0_12 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_13 seg0_12 gate0 seg0_13 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_14 seg0_13 gate0 seg0_14 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_15 seg0_14 gate0 seg0_15 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_16 seg0_15 gate0 seg0_16 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_17 seg0_16 gate0 seg0_17 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_18 seg0_17 gate0 seg0_18 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_19 seg0_18 gate0 seg0_19 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_20 seg0_19 gate0 seg0_20 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_21 seg0_20 gate0 seg0_21 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_22 seg0_21 gate0 seg0_22 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_23 seg0_22 gate0 seg0_23 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_24 seg0_23 gate0 seg0_24 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_25 seg0_24 gate0 seg0_25 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_26 seg0_25 gate0 seg0_26 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_27 seg0_26 gate0 seg0_27 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_28 seg0_27 gate0 seg0_28 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_29 seg0_28 gate0 seg0_29 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_30 seg0_29 gate0 seg0_30 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_31 seg0_30 gate0 seg0_31 out sg13_lv_pmos w=0.15u l=38.75u ng=1
-xseg0_32 seg0_31 gate0 pz out sg13_lv_pmos w=0.15u l=38.75u ng=1
+xseg0_1 out gate0 seg0_1 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_2 seg0_1 gate0 seg0_2 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_3 seg0_2 gate0 seg0_3 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_4 seg0_3 gate0 seg0_4 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_5 seg0_4 gate0 seg0_5 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_6 seg0_5 gate0 seg0_6 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_7 seg0_6 gate0 seg0_7 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_8 seg0_7 gate0 seg0_8 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_9 seg0_8 gate0 seg0_9 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_10 seg0_9 gate0 seg0_10 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_11 seg0_10 gate0 seg0_11 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_12 seg0_11 gate0 seg0_12 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_13 seg0_12 gate0 seg0_13 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_14 seg0_13 gate0 seg0_14 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_15 seg0_14 gate0 seg0_15 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_16 seg0_15 gate0 seg0_16 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_17 seg0_16 gate0 seg0_17 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_18 seg0_17 gate0 seg0_18 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_19 seg0_18 gate0 seg0_19 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_20 seg0_19 gate0 seg0_20 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_21 seg0_20 gate0 seg0_21 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_22 seg0_21 gate0 seg0_22 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_23 seg0_22 gate0 seg0_23 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_24 seg0_23 gate0 seg0_24 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_25 seg0_24 gate0 seg0_25 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_26 seg0_25 gate0 seg0_26 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_27 seg0_26 gate0 seg0_27 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_28 seg0_27 gate0 seg0_28 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_29 seg0_28 gate0 seg0_29 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_30 seg0_29 gate0 seg0_30 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_31 seg0_30 gate0 seg0_31 out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_32 seg0_31 gate0 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xon0 gate0 trim0 vg_rst vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xonb0 gate0 trimb0 vg_rst vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff0 gate0 trim0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
