@@ -199,9 +199,9 @@ def ringed_device(x, device):
 
 COLUMN = 1.0
 CONTACT_REACH = 0.9
-SECTION = "40u"
-SEGMENT = "38.75u"
-TIE = 41.8
+SECTION = "5u"
+SEGMENT = "4.845u"
+TIE = 6.8
 TIE_BELOW = 1.3
 
 
@@ -253,7 +253,7 @@ def array_group(x, y, gate, length, chains, dummy_left=False, dummy_right=False)
 
     # gate plate with a contact at each end that faces a gap
     gate_poly = float(length[:-1])
-    middle = y + 0.37 + gate_poly / 2
+    middle = round(y + 0.37 + gate_poly / 2, 2)
     plate_left = first - 0.105 - CONTACT_REACH
     plate_right = last + 0.405 + CONTACT_REACH
     if dummy_left:
@@ -276,7 +276,7 @@ def array_group(x, y, gate, length, chains, dummy_left=False, dummy_right=False)
 def dummy_gate(column_x, y, gate_poly, side):
     # the dummy's gate goes to the tie beside it, so all its terminals are on out
     centre = column_x + 0.15 + side * 0.455
-    middle = y + 0.37 + gate_poly / 2
+    middle = round(y + 0.37 + gate_poly / 2, 2)
     box("poly", min(centre - 0.15, column_x), y + 0.37, max(centre + 0.15, column_x + 0.3), y + 0.37 + gate_poly)
     square("cont", centre, middle, CONTACT)
     box("m1", centre - 0.13 + min(side, 0) * 0.4, middle - 0.13, centre + 0.13 + max(side, 0) * 0.4, middle + 0.13)
@@ -385,16 +385,16 @@ INPUT = (P, "390u", "0.6u", 39, "fold", "in", "vdda")
 NMOS_ROW = [
     (N, "0.5u", "0.5u", 1, "in", "frst", "out"),
     (N, "1u", "0.13u", 1, "in", "pre", "vref1"),
-    (N, "20u", "0.3u", 4, "load", "vcn_f", "fold"),
-    (N, "78u", "2u", 13, "fold", "vbn_f", "fsink"),
+    (N, "40u", "0.3u", 8, "load", "vcn_f", "fold"),
+    (N, "78u", "2.5u", 13, "fold", "vbn_f", "fsink"),
     (N, "160u", "0.13u", 32, "fsink", "pdb", "vssa"),
-    (N, "6u", "2u", 1, "mid", "vbn_f", "fmid"),
+    (N, "4u", "2.5u", 1, "mid", "vbn_f", "fmid"),
     (N, "4u", "0.13u", 1, "fmid", "pdb", "vssa"),
     (N, "3u", "0.5u", 1, "out", "qfg", "fout"),
     (N, "4u", "0.13u", 1, "fout", "pdb", "vssa"),
     (N, "0.15u", "10u", 1, "qfg", "vcn", "vbq"),
     (N, *SWITCH, "qfg", "frst", "vbq"),
-    (N, "1.2u", "2u", 1, "vbn", "vbn", "fb1"),
+    (N, "1.2u", "2.5u", 1, "vbn", "vbn", "fb1"),
     (N, *SWITCH, "fb1", "pdb", "vssa"),
     (N, "1u", "0.13u", 1, "vbn", "frst", "vbn_f"),
     (N, "0.7u", "4u", 1, "vcn", "vcn", "fb2"),
@@ -405,7 +405,7 @@ NMOS_ROW = [
     (N, *SWITCH, "vbn", "pd", "vssa"),
     (N, *SWITCH, "vcn", "pd", "vssa"),
     (N, *SWITCH, "vbq", "pd", "vssa"),
-    ("rppd", "0.5u", "4u", "cz", "out"),
+    ("rppd", "0.5u", "3.5u", "cz", "out"),
 ] + [(N, *SWITCH, f"gate{bit}", f"trim{bit}", "vg_rst") for bit in range(5)]
 
 PMOS_ROW = [
