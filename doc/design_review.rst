@@ -95,20 +95,20 @@ The plan was reviewed before design work, by reading and hand calculation only, 
    * - 17
      - Rf is four 40 um sections with about 0.25 pF of gate, so it acts as an RC line whose corner lies below the shaper band. Its sections give 169 e at tt where a lumped 24 Mohm gives 76 e, the section at ``in`` twice the others (``noise`` at tt with the schematic ``csa_core``, 2026-12-24).
      - high
-     - Not fixed yet. Short Rf copies with a replica-generated ``vg_rst`` are planned with the noise rework, and ENC stays on the pending list.
+     - Rf, its copies and the trim segments are 5 um sections with about 30 fF of gate, and ``vg_rst`` sits one replica VSG below ``vrep``, set by 60 replica sections. The sections now give 97 e at tt, 1.23 times 4kT/Rf (1.10 to 1.34 over the corners). The rest is the kit's PMOS thermal-noise factor, which gives 1.89 times 4kT times gds for a single section in ``.noise`` (``noise`` on the schematic, Noise attempts 5 in Design failures).
      - ``noise`` contributions in its log at every corner
    * - 18
      - The headroom row holds the input device in moderate inversion, because the DC feedback holds the CSA output at the level of ``in``. The input device alone gives 322 e at tt (the same run), and about 305 e at its best size under this row (the input-device study in crest-shaper architecture, section Noise).
      - high
-     - Not fixed yet. A floor analysis and the level-shift alternative are evaluated before any rework. ENC stays on the pending list.
+     - Not fixable under the row. The floor analysis (Noise floor) gives 323 e at tt and 373 e at ff_hot for the best input device with the leakage and a lumped Rf alone. A level shift of 0.15 V would leave ``vref1`` 111 mV above the first shaper amplifier's common-mode limit at ff with 85 C and 1.08 V, so it is not built. ENC stays on the pending list.
      - ``noise`` contributions in its log at every corner
    * - 19
      - Excess noise around the input device: CSA sink 162 e, sink gate filter 73 e, mirror branch 83, 80 and 58 e, ``vref2`` DC path 63 e and ``vref1`` filter 49 e at tt (the same run).
      - high
-     - Not fixed yet. Sink, filters and mirror branch are reworked with the noise rework.
+     - The sink and its reference are 2.5 um long with a cascode twice as wide, and the mirror branch runs at 44 uA. At tt the sink went to 143 e, the mirror branch to 70, 67 and 43 e (Noise attempts 6). Longer filter devices were tried and left out, because they raised the ``vref1`` replica's noise or dropped the sink gate at ff_hot. The ``vref2`` DC path cannot be lengthened without a baseline shift from the second amplifier's gate current (Noise attempts 7).
      - ``noise`` contributions in its log at every corner
    * - 20
      - The shaper follows a 1 mV/fC CSA, so rd, r2, r6 and the two amplifiers give 95, 122, 118, 123 and 129 e at tt (the same run). Halving the impedance only takes the shaper from about 300 e to about 200 e.
      - high
-     - Not fixed yet. Lower impedance and larger amplifier pairs are planned with the noise rework.
+     - The second biquad is at half its impedance and both amplifier pairs are larger and run at more current (Noise attempts 8 and 9). The first biquad is fixed by Cd through rd and the pole set, and rd, r2 and r3 still give 161 e at tt.
      - ``noise`` contributions in its log at every corner

@@ -39,6 +39,15 @@ Filter caps released before they had charged
 Active power over the limit
    The channel drew 1.69 mA, 2.03 mW at tt (``channel``). The cascode and mirror branch of the CSA was cut from 100 uA to 65 uA.
 
+Charge-loop margin with short reset copies
+   The 5 um Rpz copies no longer load the CSA output with about 4.5 pF of gate, so the loop gain stayed near one up to 100 MHz and the margin at ss_cold and 2 pF fell from 83.1 to 61.4 degrees (``csa``). The Miller zero resistor was shortened from 4 to 3.5 um (78.3 degrees).
+
+Rf low with the first ``vg_rst`` replica
+   20 replica sections set Rf at 13.5 Mohm at tt, because ``in`` sits 12.6 mV above ``vrep`` and the narrow mirror gave 190 nA in place of about 140 nA (``csa``). 60 sections give 21.9 to 24.1 Mohm over the corners.
+
+Mirror branch at 2 um short of margin
+   Longer load and mirror devices took the margin at ff_hot and 2 pF to 62.2 degrees, and no zero resistor held both ss_cold and ff_hot above about 68 degrees (``csa``). The branch current was cut to 44 uA instead, with the devices kept at 1.5 um.
+
 Bias and references
 -------------------
 
@@ -127,12 +136,14 @@ ENC is 468 to 589 e against 350 e (``noise``, every corner), and stays on the pe
 3. CSA: input lengths from 0.4 to 0.8 um at constant VSG, 419 to 443 e. The 390 um by 0.6 um device is kept for 210 mV of headroom at ff_hot.
 4. Shaper: symmetric amplifiers, a lower-impedance pole set, an output filter after the second amplifier and ``vref2`` tracking ``vref1``, which took the shaper and reference parts from 1244 e to 301 e at tt.
 
-The rework that followed the floor analysis (doc/noise_floor.rst) is recorded below, each attempt with the ``noise`` run that measured it (``signoff sim signoff/crest.toml noise --corner CORNER``, shaper as schematic, csa_core extracted unless stated).
+The rework that followed the floor analysis (Noise floor) is recorded below, each attempt with the ``noise`` run that measured it (``signoff sim signoff/crest.toml noise --corner CORNER``, shaper as schematic, csa_core extracted unless stated).
 
-5. Shaper: ``vref2`` DC path lengthened to a 0.15 um by 60 um PMOS of about 20 Mohm. ENC 524.7, 462.9 and 590.0 e (tt, ss_cold, ff_hot), the path itself 79.7 e at tt against 63.6 e before. Its noise is the kT/C of the 60 pF divider between 100 Hz and 3 kHz, which reaches ``out`` at the second biquad's gain and falls only with a path corner under about 10 Hz. That needs some 300 Mohm, which the second amplifier's gate current (40 to 60 pA at tt) would turn into a baseline shift. Undone.
-6. Shaper: second biquad at half its impedance level (r4, r5 and r6 twice as wide, c3 and c4 doubled, r4 6% shorter and 2.5% of c4 moved to c3 to restore the gain). ENC 514.7, 458.1 and 578.6 e. At tt r6 went from 117.9 to 84.0 e, r4 from 67.3 to 46.5 e, and each r5 section from 23.7 to 16.9 e. Both amplifiers lost about 3 dB of open-loop gain into the heavier load.
-7. Shaper: larger pairs at more current (first amplifier tail 16 to 22 units and bleed 6 to 9 at a mirror ratio of 6, second amplifier tail 12 to 18 units and bleed 4 to 7 with 1 um pair length, its load capacitor raised to 89 um). ENC 507.1, 450.5 and 574.0 e. At tt the amplifiers went from 124.6 to 110.2 e and from 129 to 114 e. Active power rose to 1.940 mW at tt. The first biquad cannot follow, because Cd fixes rd and the pole set fixes r2 and r3 with it (rd, r2 and r3 give 161 e at tt), and its gain cannot rise because ``v1`` already swings from 0.66 to 0.28 V at 200 fC.
-8. Shaper: amplifier bias filters doubled to 40 um. ENC 507.1 e at tt and 574.3 e at ff_hot, no change. Undone.
+5. CSA: Rf, its 18 copies and the trim segments cut from 40 um to 5 um sections (about 30 fF of Rf gate), ``vg_rst`` from 60 replica sections fed with about 190 nA from the bench current, and the Miller zero resistor from 4 to 3.5 um. Rf is 21.9, 23.4 and 24.1 Mohm (tt, ss_cold, ff_hot). ENC 500.2, 460.5 and 554.7 e (schematic, shaper as before). At tt the Rf sections give 97.8 e in four equal parts, against 169 e with the section at ``in`` at 145 e before, which is 1.23 times 4kT/Rf. The PMOS model's thermal-noise factor sets the rest (a single section gives 1.89 times 4kT times gds in ``.noise``), so the 15% aim is not reached with PMOS sections. The short copies no longer load the CSA output with their gates, which first took the charge-loop margin at ss_cold and 2 pF from 83.1 to 61.4 degrees; the zero resistor restores 78.3 degrees.
+6. CSA: sink and its reference 2.5 um long, cascode 40 um wide, mirror-branch sink 4 um by 2.5 um (44 uA against 65 uA). ENC 487.7, 448.8 and 542.1 e (schematic), 489.2, 450.6 and 543.1 e on the redrawn core. At tt the sink gives 142.5 e, its gate filter 69.1 e, the mirror branch 69.9, 66.7 and 42.9 e, and active power falls from 1.858 to 1.803 mW. Left out after a ``noise`` run each: a 40 um ``vref1`` filter (its part rose from 47 to 53 e and the replica's from 25 to 41 e), an 80 um sink gate filter (72 to 62 e, but a 39 mV drop at ff_hot took the sink from 813 to 748 uA), an NMOS sink gate filter (109 e), and 2 um load and mirror devices (486 e, but 62.2 degrees at ff_hot and 2 pF). An rppd sink of about 370 ohm against about 1 kohm at the cascode source would take most of the signal current, so it was not built.
+7. Shaper: ``vref2`` DC path lengthened to a 0.15 um by 60 um PMOS of about 20 Mohm. ENC 524.7, 462.9 and 590.0 e (tt, ss_cold, ff_hot), the path itself 79.7 e at tt against 63.6 e before. Its noise is the kT/C of the 60 pF divider between 100 Hz and 3 kHz, which reaches ``out`` at the second biquad's gain and falls only with a path corner under about 10 Hz. That needs some 300 Mohm, which the second amplifier's gate current (40 to 60 pA at tt) would turn into a baseline shift. Undone.
+8. Shaper: second biquad at half its impedance level (r4, r5 and r6 twice as wide, c3 and c4 doubled, r4 6% shorter and 2.5% of c4 moved to c3 to restore the gain). ENC 514.7, 458.1 and 578.6 e. At tt r6 went from 117.9 to 84.0 e, r4 from 67.3 to 46.5 e, and each r5 section from 23.7 to 16.9 e. Both amplifiers lost about 3 dB of open-loop gain into the heavier load.
+9. Shaper: larger pairs at more current (first amplifier tail 16 to 22 units and bleed 6 to 9 at a mirror ratio of 6, second amplifier tail 12 to 18 units and bleed 4 to 7 with 1 um pair length, its load capacitor raised to 89 um). ENC 507.1, 450.5 and 574.0 e. At tt the amplifiers went from 124.6 to 110.2 e and from 129 to 114 e. Active power rose to 1.940 mW at tt. The first biquad cannot follow, because Cd fixes rd and the pole set fixes r2 and r3 with it (rd, r2 and r3 give 161 e at tt), and its gain cannot rise because ``v1`` already swings from 0.66 to 0.28 V at 200 fC.
+10. Shaper: amplifier bias filters doubled to 40 um. ENC 507.1 e at tt and 574.3 e at ff_hot, no change. Undone.
 
 The input device's VSG is pinned by the headroom at ff_hot (``in`` at most 0.9 V), so its gm is about 8 mA/V at 800 uA, and the input device alone gives about 300 e. Rf adds about 160 e of channel noise through its minimum width. rd, which is tied to Cd by the pole set, adds about 100 e, and the biquad resistors about 120 e each.
 
@@ -155,6 +166,9 @@ Contacts off grid
 
 Input coupled to the output
    The ``in`` track ran beside ``out`` and ``pz``, with 23 fF to ``out`` and 25 fF to ``pz``, and the charge gain error was -3.3% at tt (``csa``, extracted). ``in`` now runs between the vssa and vdda tracks, with 4 fF and 8 fF, and the error is -1.2%.
+
+Reset gate contacts off grid
+   Half of a 4.845 um trim section put 40 gate contacts and their metal off the 5 nm grid, which the kit's DRC deck reported. The gate contact row is rounded to 10 nm.
 
 Sequencer and its co-simulation
 -------------------------------
