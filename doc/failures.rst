@@ -129,7 +129,7 @@ Standby current read as a missing prefix
 Noise attempts
 --------------
 
-ENC is 468 to 589 e against 350 e (``noise``, every corner), and stays on the pending list with these attempts:
+ENC is 432 to 529 e against 350 e after the rework below (``noise`` in the CI run at f6df331, extracted core), and stays on the pending list with these attempts:
 
 1. CSA: reset resistor in series sections and a 490 um by 0.7 um input device, 531 e in the CSA parts at tt.
 2. CSA: longer sink, load and mirror, a wider sink foot switch and gate filter variants, 420 to 438 e in the CSA parts.
