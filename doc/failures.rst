@@ -185,6 +185,9 @@ Model wake-up slower than the channel
 Reset missed at time zero in Icarus
    A reset applied by declaration initialisers at time zero was missed by the flops, so every output read X at the first check of the reset test. The testbenches now assert ``rst_n`` and ``pd`` 30 ns after time zero.
 
+Noise floor study stalled on a wide device
+   At ss_cold the gate sweep of a 4000 um by 1.6 um input device failed gmin and source stepping at one point and stalled (``floor_device``, studies/floor.toml). The study's widths stop at 3000 um, and every size is checked to run at 800 uA within 5 uA.
+
 Real-number model
 -----------------
 
