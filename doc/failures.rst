@@ -185,9 +185,6 @@ Model wake-up slower than the channel
 Reset missed at time zero in Icarus
    A reset applied by declaration initialisers at time zero was missed by the flops, so every output read X at the first check of the reset test. The testbenches now assert ``rst_n`` and ``pd`` 30 ns after time zero.
 
-Noise floor study stalled on a wide device
-   At ss_cold the gate sweep of a 4000 um by 1.6 um input device failed gmin and source stepping at one point and stalled (``floor_device``, studies/floor.toml). The study's widths stop at 3000 um, and every size is checked to run at 800 uA within 5 uA.
-
 Real-number model
 -----------------
 
@@ -219,6 +216,9 @@ Clock tree dummy load read as unannotated
 
 Measurement
 -----------
+
+Noise floor study stalled on a wide device
+   At ss_cold the gate sweep of a 4000 um by 1.6 um input device failed gmin and source stepping at one point and stalled (``floor_device``, studies/floor.toml). The study's widths stop at 3000 um, and every size is checked to run at 800 uA within 5 uA.
 
 Noise integration read low
    A linear trapezoid over a logarithmic frequency grid read 0.8% low on the CR-RC^4 test case. The integration now works on a log-frequency trapezoid.
