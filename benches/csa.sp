@@ -19,7 +19,7 @@ cinj qser in 100f
 
 * bias block with the 10 uA bench current
 iref 0 ibias 10u
-xbias vdda 0 ibias ibp ib_amp1 ib_amp2 vref1 vrep vbl vg_rst pd pdb pre preb bias
+xbias vdda 0 ibias ibp ibs ib_amp1 ib_amp2 vref1 vrep vrep_out vbl vg_rst vg_pz pd pdb pre preb bias
 
 * controls: active, trim 10000
 vpd pd 0 0
@@ -39,10 +39,10 @@ vtb2 trimb2 0 {vddd}
 vtb1 trimb1 0 {vddd}
 vtb0 trimb0 0 {vddd}
 
-xdut vdda_core 0 in out pz ibp vref1 vg_rst trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 pd pdb pre preb frst frstb csa_core
+xdut vdda_core 0 in out pz ibp ibs vrep vg_rst vg_pz trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 pd pdb pre preb frst frstb csa_core
 
 * next stage, the shaper, into 2 pF
-xshaper vdda 0 pz shout vref1 vrep vbl ib_amp1 ib_amp2 pd pdb pre preb pre preb shaper
+xshaper vdda 0 pz shout vref1 vrep_out vbl ib_amp1 ib_amp2 pd pdb pre preb pre preb shaper
 cshout shout 0 2p
 
 * unit like Cf, read at 100 kHz for the charge gain error at this corner
@@ -61,18 +61,28 @@ set num_threads=1
 op
 let in_v = v(in)
 let out_base = v(out)
-let vref1_off = (v(vref1) - v(in))*1e3
+let vref1_off = (v(vref1) - v(out))*1e3
 set in_v = $&in_v
 set vref1_off = $&vref1_off
 set out_base = $&out_base
-let drop_base = v(out) - v(in)
+let drop_base = v(xdut.out_s) - v(in)
 set drop_base = $&drop_base
+let shift = (v(xdut.out_s) - v(out))*1e3
+let shift_replica = (v(vrep) - v(vrep_out))*1e3
+set shift_replica = $&shift_replica
+let vsg_rf = (v(xdut.out_s) - v(vg_rst))*1e3
+let vsg_copy = (v(out) - v(vg_pz))*1e3
+let vsg_in = (v(vdda) - v(in))*1e3
+set shift = $&shift
+set vsg_rf = $&vsg_rf
+set vsg_copy = $&vsg_copy
+set vsg_in = $&vsg_in
 
 * Rf from a 1 nA step of the leakage, because the gate current of the input
 * device also flows through Rf and shifts the static drop
 alter ileak dc=2n
 op
-let rf = (v(out) - v(in) - $drop_base)/1n/1e6
+let rf = (v(xdut.out_s) - v(in) - $drop_base)/1n/1e6
 set rf = $&rf
 alter ileak dc=1n
 ac dec 20 10 10g
@@ -115,9 +125,12 @@ alterparam qinj=200f
 reset
 tran 0.5n 4u
 meas tran top max v(out) from=2u to=4u
+meas tran top_s max v(xdut.out_s) from=2u to=4u
 meas tran base2 avg v(out) from=1.5u to=1.99u
 meas tran rail avg v(vdda) from=1u to=2u
 let headroom = (rail - top)*1e3
+let headroom_s = (rail - top_s)*1e3
+set headroom_s = $&headroom_s
 let compression = 100*(1 - (top - base2)*1e3/200/$gainq)
 set headroom = $&headroom
 set compression = $&compression
@@ -156,6 +169,12 @@ alter ileak dc=1n
 echo "phase_margin_deg = $pm"
 echo "charge_gain_mv_fc = $gainq"
 echo "headroom_mv = $headroom"
+echo "return_headroom_mv = $headroom_s"
+echo "shift_mv = $shift"
+echo "shift_replica_mv = $shift_replica"
+echo "vsg_rf_mv = $vsg_rf"
+echo "vsg_copy_mv = $vsg_copy"
+echo "vsg_in_mv = $vsg_in"
 echo "compression_pct = $compression"
 echo "gain_error_pct = $gain_error"
 echo "cf_pf = $cf_pf"

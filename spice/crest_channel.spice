@@ -23,18 +23,20 @@ xtrim_inv0 trimb0 trim0 vddd vssd sg13g2_inv_1
 
 * The reference filter bypass and the qfg precharge are held to the end of the
 * fast reset, because the in precharge pulls vrep while it is closed.
-xbias vdda vssa ibias ib_csa ib_amp1 ib_amp2 vref1 vrep vbl vg_rst pd_a pdb_a frst_a frstb_a bias
+xbias vdda vssa ibias ib_csa ib_shift ib_amp1 ib_amp2 vref1 vrep vrep_out vbl vg_rst vg_pz pd_a pdb_a frst_a frstb_a bias
 
-xcsa vdda vssa in csa_out pz ib_csa vref1 vg_rst trim4 trim3 trim2 trim1 trim0
+xcsa vdda vssa in csa_out pz ib_csa ib_shift vrep vg_rst vg_pz trim4 trim3 trim2 trim1 trim0
 + trimb4 trimb3 trimb2 trimb1 trimb0 pd_a pdb_a pre_a preb_a frst_a frstb_a csa_core
 
-xshaper vdda vssa pz out vref1 vrep vbl ib_amp1 ib_amp2 pd_a pdb_a frst_a frstb_a pre_a preb_a shaper
+xshaper vdda vssa pz out vref1 vrep_out vbl ib_amp1 ib_amp2 pd_a pdb_a frst_a frstb_a pre_a preb_a shaper
 
 * estimated wire loads
 cw_in     in     vssa 50f
 cw_out    out    vssa 40f
 cw_vref1  vref1  vssa 30f
 cw_vrep   vrep   vssa 30f
+cw_vrep_out vrep_out vssa 20f
+cw_vg_pz  vg_pz  vssa 20f
 cw_vbl    vbl    vssa 20f
 cw_pd     pd_a   vssa 25f
 cw_pdb    pdb_a  vssa 25f

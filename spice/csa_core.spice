@@ -1,4 +1,4 @@
-.subckt csa_core vdda vssa in out pz ibp vref1 vg_rst trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 pd pdb pre preb frst frstb
+.subckt csa_core vdda vssa in out pz ibp ibs vrep vg_rst vg_pz trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 pd pdb pre preb frst frstb
 
 * bias from the ibp reference
 xrefsw rtop pd vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1      ; power-down cut, few mV drop at 10 uA
@@ -27,7 +27,7 @@ xbn3 vbq vbq fb3 vssa sg13_lv_nmos w=0.4u l=0.5u ng=1        ; quiescent gate le
 xfb3 fb3 pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * input device and folded cascode
-xin fold in vdda vdda sg13_lv_pmos w=390u l=0.6u ng=39      ; 800 uA, long for 1/f, w/l holds in under 0.9 V at ff_hot
+xin fold in vdda vdda sg13_lv_pmos w=800u l=0.6u ng=80      ; 800 uA, long for 1/f, vsg near 0.38 V at ff_hot keeps out_s 120 mV below vdda
 xsink fold vbn_f fsink vssa sg13_lv_nmos w=78u l=2.5u ng=13    ; input plus cascode current, long for 1/f
 xfsink fsink pdb vssa vssa sg13_lv_nmos w=160u l=0.13u ng=32 ; foot switch, wide because its channel noise degenerates the sink
 xcas load vcn_f fold vssa sg13_lv_nmos w=40u l=0.3u ng=8     ; wide, so fold sits high enough for the sink vdsat at ss_cold
@@ -56,25 +56,38 @@ xpdvbn vbn pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpdvcn vcn pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpdvbq vbq pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
+* level shift in rf's return
+* Rf returns to out_s, S above the output, so in sits S higher and the input
+* device runs at a smaller VSG. The bias block drops vrep_out by the same S, with
+* a copy of the same 10 uA sink through the same pair of rs units.
+xshcut rsh pd vdda vdda sg13_lv_pmos w=20u l=0.13u ng=4     ; power-down cut, about 3 mV at 20 uA
+xshd ibs ibs rsh vdda sg13_lv_pmos w=40u l=1u ng=4           ; 10 uA from ibs, wide so the copy saturates within 120 mV
+xshs out_s ibs rsh vdda sg13_lv_pmos w=40u l=1u ng=4
+xrs_a out_s out vssa rppd w=1u l=52u b=0                    ; two rs units, S of 72 mV at 10 uA
+xrs_b out_s out vssa rppd w=1u l=52u b=0
+xpuibs ibs pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+
 * feedback
 * Rf is four short sections at the small overdrive that the vg_rst replica sets,
 * so its gate stays near 30 fF and Rf acts as a lumped resistor across the shaper
 * band. Series sections also keep the negative C/6 of one quasi-static channel
-* off Cf. Every Rpz copy is drawn the same way.
+* off Cf. Every Rpz copy is drawn the same way, with its gate on vg_pz, the same
+* replica taken at the output level.
 xcf out in cap_cmim w=25.8u l=25.8u                          ; 1 pF unit, 1 mV/fC
-xrf1 in vg_rst rf1 out sg13_lv_pmos w=0.15u l=5u ng=1        ; 6 Mohm at the replica overdrive, well on the output side
-xrf2 rf1 vg_rst rf2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrf3 rf2 vg_rst rf3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrf4 rf3 vg_rst out out sg13_lv_pmos w=0.15u l=5u ng=1
+xrf1 in vg_rst rf1 out_s sg13_lv_pmos w=0.15u l=5u ng=1      ; 6 Mohm at the replica overdrive, well on the return side
+xrf2 rf1 vg_rst rf2 out_s sg13_lv_pmos w=0.15u l=5u ng=1
+xrf3 rf2 vg_rst rf3 out_s sg13_lv_pmos w=0.15u l=5u ng=1
+xrf4 rf3 vg_rst out_s out_s sg13_lv_pmos w=0.15u l=5u ng=1
 
-* Note that every Rpz copy and segment keeps its well on out like Rf, so a copy's
+* Note that every Rpz copy and segment keeps its well on out, so a copy's
 * conductance follows the same source voltage as Rf during a large pulse.
 
 * fast reset and input precharge
-xrstn in frst out vssa sg13_lv_nmos w=0.5u l=0.5u ng=1       ; under 20 kohm, shorts Cf well inside 2 us
-xrstp in frstb out vdda sg13_lv_pmos w=1u l=0.5u ng=1
-xpren in pre vref1 vssa sg13_lv_nmos w=1u l=0.13u ng=1       ; lifts in from the junction clamp on wake
-xprep in preb vref1 vdda sg13_lv_pmos w=2u l=0.13u ng=1
+* The reset leaves Cf holding S, which the loop then keeps.
+xrstn in frst out_s vssa sg13_lv_nmos w=0.5u l=0.5u ng=1     ; under 20 kohm, shorts Rf well inside 2 us
+xrstp in frstb out_s vdda sg13_lv_pmos w=1u l=0.5u ng=1
+xpren in pre vrep vssa sg13_lv_nmos w=1u l=0.13u ng=1        ; lifts in from the junction clamp on wake
+xprep in preb vrep vdda sg13_lv_pmos w=2u l=0.13u ng=1
 
 * pole-zero capacitor
 xcd1 out pz cap_cmim w=25.8u l=25.8u                          ; Cf unit, 20 pF in all
@@ -99,91 +112,91 @@ xcd19 out pz cap_cmim w=25.8u l=25.8u
 xcd20 out pz cap_cmim w=25.8u l=25.8u
 
 * pole-zero resistor, fixed copies of rf
-xrpz1_1 out vg_rst rpz1_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz1_2 rpz1_1 vg_rst rpz1_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz1_3 rpz1_2 vg_rst rpz1_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz1_4 rpz1_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz2_1 out vg_rst rpz2_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz2_2 rpz2_1 vg_rst rpz2_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz2_3 rpz2_2 vg_rst rpz2_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz2_4 rpz2_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz3_1 out vg_rst rpz3_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz3_2 rpz3_1 vg_rst rpz3_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz3_3 rpz3_2 vg_rst rpz3_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz3_4 rpz3_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz4_1 out vg_rst rpz4_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz4_2 rpz4_1 vg_rst rpz4_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz4_3 rpz4_2 vg_rst rpz4_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz4_4 rpz4_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz5_1 out vg_rst rpz5_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz5_2 rpz5_1 vg_rst rpz5_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz5_3 rpz5_2 vg_rst rpz5_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz5_4 rpz5_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz6_1 out vg_rst rpz6_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz6_2 rpz6_1 vg_rst rpz6_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz6_3 rpz6_2 vg_rst rpz6_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz6_4 rpz6_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz7_1 out vg_rst rpz7_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz7_2 rpz7_1 vg_rst rpz7_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz7_3 rpz7_2 vg_rst rpz7_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz7_4 rpz7_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz8_1 out vg_rst rpz8_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz8_2 rpz8_1 vg_rst rpz8_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz8_3 rpz8_2 vg_rst rpz8_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz8_4 rpz8_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz9_1 out vg_rst rpz9_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz9_2 rpz9_1 vg_rst rpz9_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz9_3 rpz9_2 vg_rst rpz9_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz9_4 rpz9_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz10_1 out vg_rst rpz10_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz10_2 rpz10_1 vg_rst rpz10_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz10_3 rpz10_2 vg_rst rpz10_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz10_4 rpz10_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz11_1 out vg_rst rpz11_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz11_2 rpz11_1 vg_rst rpz11_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz11_3 rpz11_2 vg_rst rpz11_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz11_4 rpz11_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz12_1 out vg_rst rpz12_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz12_2 rpz12_1 vg_rst rpz12_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz12_3 rpz12_2 vg_rst rpz12_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz12_4 rpz12_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz13_1 out vg_rst rpz13_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz13_2 rpz13_1 vg_rst rpz13_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz13_3 rpz13_2 vg_rst rpz13_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz13_4 rpz13_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz14_1 out vg_rst rpz14_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz14_2 rpz14_1 vg_rst rpz14_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz14_3 rpz14_2 vg_rst rpz14_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz14_4 rpz14_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz15_1 out vg_rst rpz15_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz15_2 rpz15_1 vg_rst rpz15_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz15_3 rpz15_2 vg_rst rpz15_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz15_4 rpz15_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz16_1 out vg_rst rpz16_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz16_2 rpz16_1 vg_rst rpz16_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz16_3 rpz16_2 vg_rst rpz16_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz16_4 rpz16_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz17_1 out vg_rst rpz17_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz17_2 rpz17_1 vg_rst rpz17_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz17_3 rpz17_2 vg_rst rpz17_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz17_4 rpz17_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz18_1 out vg_rst rpz18_1 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz18_2 rpz18_1 vg_rst rpz18_2 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz18_3 rpz18_2 vg_rst rpz18_3 out sg13_lv_pmos w=0.15u l=5u ng=1
-xrpz18_4 rpz18_3 vg_rst pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz1_1 out vg_pz rpz1_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz1_2 rpz1_1 vg_pz rpz1_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz1_3 rpz1_2 vg_pz rpz1_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz1_4 rpz1_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz2_1 out vg_pz rpz2_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz2_2 rpz2_1 vg_pz rpz2_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz2_3 rpz2_2 vg_pz rpz2_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz2_4 rpz2_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz3_1 out vg_pz rpz3_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz3_2 rpz3_1 vg_pz rpz3_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz3_3 rpz3_2 vg_pz rpz3_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz3_4 rpz3_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz4_1 out vg_pz rpz4_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz4_2 rpz4_1 vg_pz rpz4_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz4_3 rpz4_2 vg_pz rpz4_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz4_4 rpz4_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz5_1 out vg_pz rpz5_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz5_2 rpz5_1 vg_pz rpz5_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz5_3 rpz5_2 vg_pz rpz5_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz5_4 rpz5_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz6_1 out vg_pz rpz6_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz6_2 rpz6_1 vg_pz rpz6_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz6_3 rpz6_2 vg_pz rpz6_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz6_4 rpz6_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz7_1 out vg_pz rpz7_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz7_2 rpz7_1 vg_pz rpz7_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz7_3 rpz7_2 vg_pz rpz7_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz7_4 rpz7_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz8_1 out vg_pz rpz8_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz8_2 rpz8_1 vg_pz rpz8_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz8_3 rpz8_2 vg_pz rpz8_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz8_4 rpz8_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz9_1 out vg_pz rpz9_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz9_2 rpz9_1 vg_pz rpz9_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz9_3 rpz9_2 vg_pz rpz9_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz9_4 rpz9_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz10_1 out vg_pz rpz10_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz10_2 rpz10_1 vg_pz rpz10_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz10_3 rpz10_2 vg_pz rpz10_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz10_4 rpz10_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz11_1 out vg_pz rpz11_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz11_2 rpz11_1 vg_pz rpz11_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz11_3 rpz11_2 vg_pz rpz11_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz11_4 rpz11_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz12_1 out vg_pz rpz12_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz12_2 rpz12_1 vg_pz rpz12_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz12_3 rpz12_2 vg_pz rpz12_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz12_4 rpz12_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz13_1 out vg_pz rpz13_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz13_2 rpz13_1 vg_pz rpz13_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz13_3 rpz13_2 vg_pz rpz13_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz13_4 rpz13_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz14_1 out vg_pz rpz14_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz14_2 rpz14_1 vg_pz rpz14_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz14_3 rpz14_2 vg_pz rpz14_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz14_4 rpz14_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz15_1 out vg_pz rpz15_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz15_2 rpz15_1 vg_pz rpz15_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz15_3 rpz15_2 vg_pz rpz15_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz15_4 rpz15_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz16_1 out vg_pz rpz16_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz16_2 rpz16_1 vg_pz rpz16_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz16_3 rpz16_2 vg_pz rpz16_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz16_4 rpz16_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz17_1 out vg_pz rpz17_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz17_2 rpz17_1 vg_pz rpz17_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz17_3 rpz17_2 vg_pz rpz17_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz17_4 rpz17_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz18_1 out vg_pz rpz18_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz18_2 rpz18_1 vg_pz rpz18_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz18_3 rpz18_2 vg_pz rpz18_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz18_4 rpz18_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
 
 * pole-zero resistor, trim segments of 2 to 32 sections of 4.845 um (64/31 down to 4/31 of a copy)
 xseg4_1 out gate4 seg4_1 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg4_2 seg4_1 gate4 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xon4 gate4 trim4 vg_rst vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-xonb4 gate4 trimb4 vg_rst vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+xon4 gate4 trim4 vg_pz vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+xonb4 gate4 trimb4 vg_pz vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff4 gate4 trim4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xseg3_1 out gate3 seg3_1 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg3_2 seg3_1 gate3 seg3_2 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg3_3 seg3_2 gate3 seg3_3 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg3_4 seg3_3 gate3 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xon3 gate3 trim3 vg_rst vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-xonb3 gate3 trimb3 vg_rst vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+xon3 gate3 trim3 vg_pz vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+xonb3 gate3 trimb3 vg_pz vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff3 gate3 trim3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xseg2_1 out gate2 seg2_1 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg2_2 seg2_1 gate2 seg2_2 out sg13_lv_pmos w=0.15u l=4.845u ng=1
@@ -193,8 +206,8 @@ xseg2_5 seg2_4 gate2 seg2_5 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg2_6 seg2_5 gate2 seg2_6 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg2_7 seg2_6 gate2 seg2_7 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg2_8 seg2_7 gate2 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xon2 gate2 trim2 vg_rst vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-xonb2 gate2 trimb2 vg_rst vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+xon2 gate2 trim2 vg_pz vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+xonb2 gate2 trimb2 vg_pz vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff2 gate2 trim2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xseg1_1 out gate1 seg1_1 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg1_2 seg1_1 gate1 seg1_2 out sg13_lv_pmos w=0.15u l=4.845u ng=1
@@ -212,8 +225,8 @@ xseg1_13 seg1_12 gate1 seg1_13 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg1_14 seg1_13 gate1 seg1_14 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg1_15 seg1_14 gate1 seg1_15 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg1_16 seg1_15 gate1 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xon1 gate1 trim1 vg_rst vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-xonb1 gate1 trimb1 vg_rst vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+xon1 gate1 trim1 vg_pz vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+xonb1 gate1 trimb1 vg_pz vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff1 gate1 trim1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xseg0_1 out gate0 seg0_1 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg0_2 seg0_1 gate0 seg0_2 out sg13_lv_pmos w=0.15u l=4.845u ng=1
@@ -247,8 +260,8 @@ xseg0_29 seg0_28 gate0 seg0_29 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg0_30 seg0_29 gate0 seg0_30 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg0_31 seg0_30 gate0 seg0_31 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg0_32 seg0_31 gate0 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xon0 gate0 trim0 vg_rst vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-xonb0 gate0 trimb0 vg_rst vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+xon0 gate0 trim0 vg_pz vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+xonb0 gate0 trimb0 vg_pz vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff0 gate0 trim0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 .ends

@@ -1,9 +1,9 @@
-.subckt shaper vdda vssa pz out vref1 vrep vbl ib_amp1 ib_amp2 pd pdb pre preb clear clearb
+.subckt shaper vdda vssa pz out vref1 vrep_out vbl ib_amp1 ib_amp2 pd pdb pre preb clear clearb
 
 xbiquad1   vdda vssa pz v1 v1 vref1 ib_amp1 pd pdb pre preb shaper_biquad1
 
-* vref2 dc divider from the replica node, ratio K2/(1+K2)
-xdiv_top   vrep vdiv vssa rppd w=0.5u l=388.2u b=0
+* vref2 dc divider from the replica at the output level, ratio K2/(1+K2)
+xdiv_top   vrep_out vdiv vssa rppd w=0.5u l=388.2u b=0
 xdiv_bot1  vdiv vdiv_m1 vssa rppd w=0.5u l=388.2u b=0
 xdiv_bot2  vdiv_m1 vdiv_m2 vssa rppd w=0.5u l=388.2u b=0
 xdiv_bot3  vdiv_m2 vbl vssa rppd w=0.5u l=388.2u b=0
