@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
-"""ENC of the noise bench, with the largest contributions for the log."""
+"""ENC of the noise bench, with the largest contributions and the groups for the log."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tools"))
 
 import noise  # noqa: E402
+import noise_groups  # noqa: E402
 from pulse import measure  # noqa: E402
 from wrdata import read_columns  # noqa: E402
 
@@ -24,35 +25,18 @@ def main():
     pulse = measure(*read_columns(folder / "pulse.txt", 1, stop=STOP), CHARGE_TIME, polarity=1)
     gain = pulse.amplitude / CHARGE
     rms, enc = noise.measure(folder / "spectrum.txt", FSTOP, gain)
+    electrons = gain * noise.ELECTRON
 
-    # integrated contributions, as ngspice prints them in the noise2 plot
-    totals = {}
-    for line in (folder / "contributions.txt").read_text().splitlines():
-        match = re.match(r"\s*onoise_total_(.+?)\s*=\s*(\S+)\s*$", line)
-        if match:
-            totals[match.group(1)] = float(match.group(2))
+    devices = noise_groups.contributions((folder / "contributions.txt").read_text())
+    for name, value in sorted(devices.items(), key=lambda item: -item[1])[:SHOWN]:
+        print(f"contribution {name}: {value / electrons:.1f} e rms")
 
-    # A device's parts (thermal, 1/f, gate current) repeat under its own name with
-    # a suffix. The device's own total is wrong for OSDI devices in ngspice 45,
-    # so a device with parts is ranked on the root sum of its parts' squares.
-    def owner(name):
-        for cut in range(len(name) - 1, 0, -1):
-            if name[cut] == "_" and name[:cut] in totals:
-                return name[:cut]
-        return None
-
-    parts = {}
-    for name, value in totals.items():
-        device = owner(name)
-        if device is not None:
-            parts[device] = parts.get(device, 0.0) + value * value
-    contributions = [((parts[name] ** 0.5 if name in parts else value), name)
-                     for name, value in totals.items() if owner(name) is None]
-    if not contributions:
-        raise SystemExit("noise: no contributions in contributions.txt")
-    contributions.sort(reverse=True)
-    for value, name in contributions[:SHOWN]:
-        print(f"contribution {name}: {value / gain / noise.ELECTRON:.1f} e rms")
+    # csa_core may be the extracted netlist, whose devices carry extraction numbers
+    mapping = noise_groups.csa_map((ROOT / "spice/csa_core.spice").read_text(),
+                                   (folder / "cells.spice").read_text())
+    groups = noise_groups.group_totals(devices, mapping)
+    for group, value in sorted(groups.items(), key=lambda item: -item[1]):
+        print(f"group {group}: {value / electrons:.1f} e rms")
 
     print(f"gain_mv_fc = {pulse.amplitude * 1e3 / (CHARGE * 1e15):.6g}")
     print(f"noise_rms_uv = {1e6 * rms:.6g}")
@@ -60,4 +44,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except noise_groups.GroupError as error:
+        raise SystemExit(f"noise: {error}")
