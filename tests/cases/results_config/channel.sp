@@ -1,0 +1,3 @@
+channel
+xdut vdda 0 in out crest_channel
+.end
