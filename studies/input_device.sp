@@ -20,7 +20,7 @@ set wr_vecnames
 * wide. The first size is the landed device.
 set lengths = ( 0.6 0.13 0.15 0.2 0.3 0.45 0.8 1.0 1.3 1.6 )
 set widths = ( 390 100 150 200 250 300 350 450 500 550 600 700 800 900 1000 1100 1300 1600 2000 2500 3000 )
-echo "index w_um l_um ng vsg_v id_ua ig_na cgg_pf en_1k en_10k en_100k en_1m en_10m" > sizes.txt
+echo "index w_um l_um ng vsg_v id_ua ig_na cgg_pf en_1k en_10k en_100k en_1m en_10m ig_350_na ig_450_na ig_550_na ig_650_na" > sizes.txt
 set index = 0
 foreach length $lengths
   foreach width $widths
@@ -70,7 +70,27 @@ foreach length $lengths
     set en_10m = "$&en_10m"
     set f_10m = "$&f_10m"
     wrdata device_$index inoise_spectrum
-    echo "$index $width $length $fingers $vsg $id_ua $ig_na $cgg_pf $en_1k $en_10k $en_100k $en_1m $en_10m" >> sizes.txt
+
+    * Gate current into in, signed, with the drain at the fold levels that the
+    * corners span. It flows through Rf in the channel, against the leakage.
+    alter vd dc = 0.35
+    op
+    let ig_350 = 1e9*i(vg)
+    set ig_350 = "$&ig_350"
+    alter vd dc = 0.45
+    op
+    let ig_450 = 1e9*i(vg)
+    set ig_450 = "$&ig_450"
+    alter vd dc = 0.55
+    op
+    let ig_550 = 1e9*i(vg)
+    set ig_550 = "$&ig_550"
+    alter vd dc = 0.65
+    op
+    let ig_650 = 1e9*i(vg)
+    set ig_650 = "$&ig_650"
+
+    echo "$index $width $length $fingers $vsg $id_ua $ig_na $cgg_pf $en_1k $en_10k $en_100k $en_1m $en_10m $ig_350 $ig_450 $ig_550 $ig_650" >> sizes.txt
     if $index = 0
       set landed_vsg = $vsg
       set landed_ig_na = $ig_na

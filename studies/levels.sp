@@ -75,5 +75,23 @@ alter ileak dc=2n
 op
 let rf_mohm = (v(csa_out) - v(in) - $drop)/1n/1e6
 print rf_mohm
+
+* Static drop across Rf against the leakage, 4 nA out of in to 4 nA into
+* it. Another input device brings another gate current into in, which
+* reads as a change of leakage. The steps are small so that each operating
+* point starts from the last.
+set leaks = ( 4e-9 3.75e-9 3.5e-9 3.25e-9 3e-9 2.75e-9 2.5e-9 2.25e-9 2e-9
++ 1.75e-9 1.5e-9 1.25e-9 1e-9 0.75e-9 0.5e-9 0.25e-9 0e-9 -0.25e-9 -0.5e-9
++ -0.75e-9 -1e-9 -1.25e-9 -1.5e-9 -1.75e-9 -2e-9 -2.25e-9 -2.5e-9 -2.75e-9
++ -3e-9 -3.25e-9 -3.5e-9 -3.75e-9 -4e-9 )
+echo "ileak_a drop_mv in_v" > drops.txt
+foreach leak $leaks
+  alter ileak dc=$leak
+  op
+  let drop_mv = 1e3*(v(csa_out) - v(in))
+  set drop_text = "$&drop_mv"
+  set level_text = "$&v(in)"
+  echo "$leak $drop_text $level_text" >> drops.txt
+end
 .endc
 .end

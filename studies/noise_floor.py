@@ -21,9 +21,12 @@ DETECTOR = 10e-12
 LEAKAGE = 1e-9
 FSTOP = 100e6
 HEADROOM_MIN = 0.200
+FEED_HEADROOM = 0.120
 SHIFTS = (0.15, 0.20)
-NOISE_CORNERS = ("tt", "ss_cold", "ff_hot")
-LEVEL_CORNERS = ("ss_cold", "ff_hot", "ff_hot_low_supply")
+ATTENUATIONS = (0.75, 0.5, 0.25)
+NETWORK_RATIO = 0.5
+FOLD_DRAINS = (0.35, 0.45, 0.55, 0.65)
+CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_low_supply")
 TEMPERATURES = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0, "ff_hot_low_supply": 85.0}
 SUPPLIES = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32, "ff_hot_low_supply": 1.08}
 
@@ -45,19 +48,29 @@ GROUPS = (
     ("leakage shot noise", r"^dleak$"),
 )
 
+FIRST_NETWORK = (("rd", r"xbiquad1\.xnet1\.xrd\."), ("r2", r"xbiquad1\.xnet1\.xr2\."),
+                 ("r3", r"xbiquad1\.xnet1\.xr3\."))
+
+# Ways to return Rf: name, attenuation a of the signal on out_s, Rf against
+# the landed Rf, and the drop across Rf against the landed drop. Rf shortened
+# to a Rf keeps the decay Rf Cf / a of the landed channel.
+OPTIONS = (("plain shift", 1.0, 1.0, 1.0),) + tuple(
+    (f"attenuated, a = {a:g}, Rf kept", a, 1.0, 1.0) for a in ATTENUATIONS) + tuple(
+    (f"attenuated, a = {a:g}, Rf shortened", a, a, a) for a in ATTENUATIONS)
+
 
 class FloorError(ValueError):
     pass
 
 
 def read_figures(path):
-    """Figures printed as name = number in an ngspice log."""
+    """Figures printed as name = number in an ngspice log, measures included."""
     path = Path(path)
     if not path.is_file():
         raise FloorError(f"{path}: no such file")
     figures = {}
     for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)(\s+(at|from)=.*)?\s*", line)
         if match:
             try:
                 figures[match[1]] = float(match[2])
@@ -148,6 +161,141 @@ def read_sizes(folder):
     return sizes
 
 
+def network_contributions(devices, scale):
+    """ENC of rd, r2 and r3 of the first biquad (e rms), each the root sum of its parts."""
+    found = {name: None for name, _ in FIRST_NETWORK}
+    for device, parts in devices.items():
+        short = device[2:] if device.startswith("n.") else device
+        for name, pattern in FIRST_NETWORK:
+            if re.search(pattern, short):
+                power = sum(value * value for value in parts.values())
+                found[name] = (found[name] or 0.0) + power
+    missing = [name for name, power in found.items() if power is None]
+    if missing:
+        raise FloorError(f"no contribution of {', '.join(missing)} in the noise run")
+    return {name: power ** 0.5 / scale for name, power in found.items()}
+
+
+def read_drops(path):
+    """Static drop across Rf (V) against the leakage out of in (A), in rising leakage."""
+    path = Path(path)
+    if not path.is_file():
+        raise FloorError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["ileak_a", "drop_mv", "in_v"]:
+        raise FloorError(f"{path}: no header")
+    points = []
+    for line in lines[1:]:
+        fields = line.split()
+        try:
+            leakage, drop, _ = (float(field) for field in fields)
+        except ValueError:
+            raise FloorError(f"{path}: garbled line {line!r}") from None
+        if not (np.isfinite(leakage) and np.isfinite(drop)):
+            raise FloorError(f"{path}: garbled line {line!r}")
+        points.append((leakage, drop / 1e3))
+    if len(points) < 3:
+        raise FloorError(f"{path}: fewer than three points")
+    points.sort()
+    leakage, drop = (np.array(column) for column in zip(*points))
+    if np.any(np.diff(leakage) <= 0) or np.any(np.diff(drop) <= 0):
+        raise FloorError(f"{path}: the drop does not rise with the leakage")
+    return leakage, drop
+
+
+def drop_at(drops, leakage):
+    """Drop at a leakage inside the swept range, else None."""
+    currents, values = drops
+    if not currents[0] <= leakage <= currents[-1]:
+        return None
+    return float(np.interp(leakage, currents, values))
+
+
+def slope_at(drops, leakage, step=0.25e-9):
+    """Incremental resistance of Rf (ohm) at a leakage, over 2 steps, or None near the ends."""
+    upper, lower = drop_at(drops, leakage + step), drop_at(drops, leakage - step)
+    if upper is None or lower is None:
+        return None
+    return (upper - lower) / (2 * step)
+
+
+def gate_current(size, fold):
+    """Gate current into in (nA) with the drain at the fold level."""
+    if not FOLD_DRAINS[0] <= fold <= FOLD_DRAINS[-1]:
+        raise FloorError(f"fold level {fold:.3f} V outside the drains swept")
+    try:
+        currents = [size[f"ig_{round(1e3 * drain)}_na"] for drain in FOLD_DRAINS]
+    except KeyError as error:
+        raise FloorError(f"no gate current column {error}") from None
+    return float(np.interp(fold, FOLD_DRAINS, currents))
+
+
+def read_detectors(folder, corner):
+    """Landed CSA at 200 fC from the csa runs at 2 and 20 pF: VSG, swing, drop, headroom (V)."""
+    detectors = []
+    for run in sorted(Path(folder).glob(f"{corner}_cdet_*")):
+        log = run / "run.log"
+        figures = read_figures(log)
+        headroom = need(figures, "headroom_mv", log) / 1e3
+        rail, top, base = need(figures, "rail", log), need(figures, "top", log), need(figures, "base2", log)
+        level = need(figures, "in_v", log)
+        if abs(rail - top - headroom) > 0.5e-3:
+            raise FloorError(f"{log}: headroom {1e3 * headroom:.1f} mV against rail less top "
+                             f"{1e3 * (rail - top):.1f} mV")
+        detectors.append({"name": run.name[len(corner) + 6:], "headroom": headroom,
+                          "vsg": rail - level, "swing": top - base, "drop": base - level})
+    if len(detectors) != 2:
+        raise FloorError(f"{folder}: expected the 2 and 20 pF runs at {corner}, found {len(detectors)}")
+    return detectors
+
+
+def shift_case(base, freed, drop, attenuation, shift=None):
+    """Levels below vdda at 200 fC with Rf returned to out_s = vr + a (out - vr), all in V.
+
+    base is the landed channel at one detector (vsg, swing) with the shaper
+    amplifiers' margins (first_margin, second_margin, ratio). The input device
+    gives up freed of VSG, and drop is the static drop across Rf. The least
+    shift keeps the CSA output's row and both margins, and the shift given
+    is used in its place. vr exists only for a below 1.
+    """
+    vsg = base["vsg"] - freed
+    a = attenuation
+    out_s = vsg - drop - a * base["swing"]
+    least = max(0.0, HEADROOM_MIN - (vsg - drop / a - base["swing"]),
+                freed - base["first_margin"], freed - base["second_margin"] / base["ratio"])
+    if shift is None:
+        shift = least
+    output = vsg - drop / a - base["swing"] + shift
+    reference = vsg - a / (1 - a) * shift if a < 1 else None
+    return {"vsg": vsg, "out_s": out_s, "shift": shift, "least": least, "output": output,
+            "reference": reference, "first_margin": base["first_margin"] - freed + shift,
+            "second_margin": base["second_margin"] - base["ratio"] * (freed - shift)}
+
+
+def case_holds(case):
+    return (case["out_s"] >= FEED_HEADROOM and case["shift"] >= case["least"] - 1e-12
+            and (case["reference"] is None or case["reference"] >= FEED_HEADROOM))
+
+
+def worst_case(cases):
+    """The case with the highest VSG limit, the first on a tie."""
+    if not cases:
+        raise FloorError("no cases to compare")
+    return max(cases, key=lambda case: case["limit"])
+
+
+def vsg_limit(base, drop, attenuation):
+    """Least VSG in the channel that shift_case lets through, for a given drop."""
+    a = attenuation
+    limit = max(FEED_HEADROOM, FEED_HEADROOM + drop + a * base["swing"])
+    if a < 1:
+        ratio = a / (1 - a)
+        needs = (HEADROOM_MIN + drop / a + base["swing"], base["vsg"] - base["first_margin"],
+                 base["vsg"] - base["second_margin"] / base["ratio"])
+        limit = max([limit] + [(FEED_HEADROOM + ratio * need) / (1 + ratio) for need in needs])
+    return limit
+
+
 class Channel:
     """Charge transfer of the channel at one corner, from the floor_channel run."""
 
@@ -214,36 +362,44 @@ def main(argv=None):
     parser.add_argument("runs", help="folder of the study runs (make noise-floor)")
     parser.add_argument("--rst", required=True, help="tables to write")
     args = parser.parse_args(argv)
-    runs = Path(args.runs)
-
-    def run_folder(kind, bench, corner):
-        return runs / f"{kind}_{corner}" / "spec" / bench / corner
-
     try:
-        sizes = {corner: read_sizes(run_folder("device", "floor_device", corner))
-                 for corner in NOISE_CORNERS + ("ff_hot_low_supply",)}
-        channels = {corner: Channel(run_folder("channel", "floor_channel", corner), corner)
-                    for corner in NOISE_CORNERS}
-        levels = {corner: read_figures(run_folder("levels", "floor_levels", corner) / "run.log")
-                  for corner in NOISE_CORNERS + ("ff_hot_low_supply",)}
-        noise_runs = {}
-        for corner in NOISE_CORNERS:
-            folder = run_folder("noise", "noise", corner)
-            figures = read_figures(folder / "post.log")
-            gain = need(figures, "gain_mv_fc", folder / "post.log") * 1e12
-            noise_runs[corner] = {
-                "enc": need(figures, "enc_e", folder / "post.log"),
-                "devices": read_contributions(folder / "contributions.txt"),
-                "scale": gain * ELECTRON,
-            }
-        headroom = []
-        for folder in sorted((runs / "csa_ff_hot" / "spec" / "csa").glob("ff_hot*")):
-            headroom.append(need(read_figures(folder / "run.log"), "headroom_mv", folder / "run.log"))
-        if len(headroom) != 2:
-            raise FloorError(f"{runs}/csa_ff_hot: expected the 2 and 20 pF runs, found {len(headroom)}")
+        return study(Path(args.runs), Path(args.rst))
     except (FloorError, ValueError) as error:
         print(f"floor: {error}", file=sys.stderr)
         return 1
+
+
+def study(runs, rst):
+    def run_folder(kind, bench, corner):
+        return runs / f"{kind}_{corner}" / "spec" / bench / corner
+
+    sizes = {corner: read_sizes(run_folder("device", "floor_device", corner)) for corner in CORNERS}
+    channels = {corner: Channel(run_folder("channel", "floor_channel", corner), corner)
+                for corner in CORNERS}
+    levels = {corner: read_figures(run_folder("levels", "floor_levels", corner) / "run.log")
+              for corner in CORNERS}
+    drops = {corner: read_drops(run_folder("levels", "floor_levels", corner) / "drops.txt")
+             for corner in CORNERS}
+    noise_runs = {}
+    for corner in CORNERS:
+        folder = run_folder("noise", "noise", corner)
+        figures = read_figures(folder / "post.log")
+        gain = need(figures, "gain_mv_fc", folder / "post.log") * 1e12
+        noise_runs[corner] = {
+            "enc": need(figures, "enc_e", folder / "post.log"),
+            "devices": read_contributions(folder / "contributions.txt"),
+            "scale": gain * ELECTRON,
+        }
+    detectors = {corner: read_detectors(runs / f"csa_{corner}" / "spec" / "csa", corner)
+                 for corner in CORNERS}
+    for corner in CORNERS:
+        log = run_folder("levels", "floor_levels", corner) / "run.log"
+        for name in ("rf_mohm", "fold_v", "in_v", "csa_out_v", "pz_v", "vref1_v", "vref2_v", "vbl_v",
+                     "vsg_input", "first_cm_limit_v", "first_cm_margin_mv", "second_cm_limit_v",
+                     "first_pair_vsg_mv", "first_tail_vdsat_mv", "first_cut_mv"):
+            need(levels[corner], name, log)
+    networks = {corner: network_contributions(noise_runs[corner]["devices"], noise_runs[corner]["scale"])
+                for corner in CORNERS}
 
     # sizes are matched across corners by their index
     def at(corner, index):
@@ -255,11 +411,11 @@ def main(argv=None):
     # headroom relation at ff_hot: the output follows in, so each mV of VSG
     # below the landed device's costs a mV of headroom
     landed = at("ff_hot", 0)
-    worst_headroom = min(headroom)
+    worst_headroom = 1e3 * min(detector["headroom"] for detector in detectors["ff_hot"])
     vsg_min = landed["vsg_v"] - (worst_headroom / 1e3 - HEADROOM_MIN)
 
     estimates = {}
-    for corner in NOISE_CORNERS:
+    for corner in CORNERS:
         for size in sizes[corner]:
             estimates[(corner, size["index"])] = device_enc(channels[corner], size)
 
@@ -271,50 +427,128 @@ def main(argv=None):
     for shift in SHIFTS:
         choices[shift] = best(vsg_min - shift)
 
-    # With a shift, in and vref1 rise by the VSG that a size saves against the
-    # landed device. The sizes that keep vref1 under the first amplifier's
-    # common-mode limit at every level corner show what the shift can gain.
-    def first_margin(size, corner):
-        figures = levels[corner]
-        saved = at(corner, 0)["vsg_v"] - at(corner, size["index"])["vsg_v"]
-        return figures["first_cm_limit_v"] - (figures["vref1_v"] + saved)
-
-    fitting = [size for size in sizes["ff_hot"]
-               if size["vsg_v"] >= vsg_min - max(SHIFTS)
-               and all(first_margin(size, corner) >= 0 for corner in LEVEL_CORNERS)]
-    if fitting:
-        choices["limited"] = min(fitting, key=lambda size: estimates[("ff_hot", size["index"])]["device"])
-
-    out = []
-    out.append(f"Generated by studies/noise_floor.py (``make noise-floor``) at revision ``{revision()}``, "
-               f"{datetime.date.today().isoformat()}. Every run is ``signoff sim studies/floor.toml BENCH "
-               f"--corner CORNER --schematic`` or ``signoff sim signoff/crest.toml noise --corner CORNER "
-               f"--schematic``. The headroom relation uses ``signoff sim signoff/crest.toml csa --corner "
-               f"ff_hot`` on the extracted core, whose worst headroom is {worst_headroom:.0f} mV. Sizes whose "
-               f"VSG at ff_hot is {1e3 * vsg_min:.0f} mV or more keep the CSA output 200 mV below vdda at "
-               f"200 fC.\n")
-
-    # measured contributions
-    rows = []
     grouped = {corner: group_contributions(noise_runs[corner]["devices"], noise_runs[corner]["scale"])
-               for corner in NOISE_CORNERS}
-    names = [name for name, _ in GROUPS] + ["other"]
-    for name in names:
-        rows.append([name] + [f"{grouped[corner][name]:.0f}" for corner in NOISE_CORNERS])
-    rows.append(["ENC of the ``noise`` bench"] + [f"{noise_runs[corner]['enc']:.0f}" for corner in NOISE_CORNERS])
-    out.append("Measured contributions\n~~~~~~~~~~~~~~~~~~~~~~\n")
-    out.append("Root sum of squares of every device part per group, in electrons rms, from the "
-               "``noise`` bench on the schematic.\n")
-    out.append(table(["Group", "tt", "ss_cold", "ff_hot"], rows))
+               for corner in CORNERS}
 
-    # input device sizes
     def size_name(size):
         return f"{size['w_um']:.0f}/{size['l_um']:g}"
 
+    # Rf returned to out_s. The shaper amplifiers' margins come from the
+    # landed levels. The gate current of another input device changes the
+    # net current through Rf, and so its drop, read from the leakage sweep.
+    bases = {}
+    for corner in CORNERS:
+        figures = levels[corner]
+        margins = {"first_margin": figures["first_cm_margin_mv"] / 1e3,
+                   "second_margin": figures["second_cm_limit_v"] - figures["vref2_v"],
+                   "ratio": (figures["vref2_v"] - figures["vbl_v"]) / (figures["vref1_v"] - figures["vbl_v"])}
+        bases[corner] = [dict(detector, **margins) for detector in detectors[corner]]
+
+    delta = {}
+    outside = {corner: 0 for corner in CORNERS}
+    for corner in CORNERS:
+        fold = levels[corner]["fold_v"]
+        landed_gate = gate_current(at(corner, 0), fold)
+        reference = drop_at(drops[corner], LEAKAGE)
+        if reference is None:
+            raise FloorError(f"the leakage sweep at {corner} misses 1 nA")
+        for size in sizes[corner]:
+            gate = gate_current(size, fold)
+            leakage = LEAKAGE - 1e-9 * (gate - landed_gate)
+            drop = drop_at(drops[corner], leakage)
+            if drop is None:
+                outside[corner] += 1
+                continue
+            delta[(corner, size["index"])] = {"gate": gate - landed_gate, "drop": drop - reference,
+                                              "slope": slope_at(drops[corner], leakage)}
+
+    def rf_enc(corner, factor):
+        channel = channels[corner]
+        rf = levels[corner]["rf_mohm"] * 1e6 * factor
+        return channel.parallel(np.sqrt(4 * BOLTZMANN * channel.temperature / rf))
+
+    network = {corner: rss(*networks[corner].values()) * NETWORK_RATIO ** 0.5 for corner in CORNERS}
+
+    def evaluate(option, corner, size, shift=None):
+        """Cases at both detectors for one size, or None outside the leakage sweep."""
+        _, attenuation, _, drop_factor = option
+        change = delta.get((corner, size["index"]))
+        if change is None:
+            return None
+        freed = at(corner, 0)["vsg_v"] - size["vsg_v"]
+        cases = []
+        for base in bases[corner]:
+            drop = drop_factor * (base["drop"] + change["drop"])
+            case = shift_case(base, freed, drop, attenuation, shift)
+            case["limit"] = vsg_limit(base, drop, attenuation) + at(corner, 0)["vsg_v"] - base["vsg"]
+            case["drop"] = drop
+            case["detector"] = base["name"]
+            cases.append(case)
+        return cases
+
+    def floor_of(option, corner, index):
+        _, _, rf_factor, _ = option
+        device = estimates[(corner, index)]["device"]
+        rf = rf_enc(corner, rf_factor)
+        alone = rss(device, grouped[corner]["leakage shot noise"], rf)
+        return {"device": device, "rf": rf, "floor": alone, "network": rss(alone, network[corner])}
+
+    per_corner = {}
+    common = {}
+    for option in OPTIONS:
+        allowed = {}
+        for corner in CORNERS:
+            allowed[corner] = {}
+            for size in sizes[corner]:
+                cases = evaluate(option, corner, size)
+                if cases is not None and all(case_holds(case) for case in cases):
+                    allowed[corner][size["index"]] = cases
+            if not allowed[corner]:
+                raise FloorError(f"no size keeps {option[0]} at {corner}")
+            index = min(allowed[corner], key=lambda key: estimates[(corner, key)]["device"])
+            per_corner[(option[0], corner)] = (at(corner, index), worst_case(allowed[corner][index]),
+                                               floor_of(option, corner, index))
+
+        # one size and one shift for every corner, the largest least shift
+        fixed = {}
+        for index in sorted(set.intersection(*(set(allowed[corner]) for corner in CORNERS))):
+            shift = max(case["shift"] for corner in CORNERS for case in allowed[corner][index])
+            cases = {corner: evaluate(option, corner, at(corner, index), shift) for corner in CORNERS}
+            if all(case_holds(case) for entries in cases.values() for case in entries):
+                fixed[index] = cases
+        if fixed:
+            index = min(fixed, key=lambda key: max(floor_of(option, corner, key)["network"]
+                                                   for corner in CORNERS))
+            common[option[0]] = (index, {corner: (min(fixed[index][corner], key=lambda case: case["output"]),
+                                                  floor_of(option, corner, index)) for corner in CORNERS})
+
+    out = []
+    out.append(f"Generated by studies/noise_floor.py (``make noise-floor``) at revision ``{revision()}``, "
+               f"{datetime.date.today().isoformat()}. The runs are ``signoff sim studies/floor.toml BENCH "
+               f"--corner CORNER --schematic`` for the study's own benches, ``signoff sim signoff/crest.toml "
+               f"noise --corner CORNER --schematic`` and ``signoff sim signoff/crest.toml csa --corner CORNER "
+               f"-j 1`` on the extracted core, each through studies/floor.toml at ff_hot_low_supply. The "
+               f"headroom relation uses the ``csa`` run at ff_hot, whose worst headroom is "
+               f"{worst_headroom:.0f} mV. Sizes whose VSG at ff_hot is {1e3 * vsg_min:.0f} mV or more keep the "
+               f"CSA output 200 mV below vdda at 200 fC while Rf returns to the CSA output.\n")
+
+    # measured contributions
+    rows = []
+    names = [name for name, _ in GROUPS] + ["other"]
+    for name in names:
+        rows.append([name] + [f"{grouped[corner][name]:.0f}" for corner in CORNERS])
+    rows.append(["ENC of the ``noise`` bench"] + [f"{noise_runs[corner]['enc']:.0f}" for corner in CORNERS])
+    out.append("Measured contributions\n~~~~~~~~~~~~~~~~~~~~~~\n")
+    out.append("Root sum of squares of every device part per group, in electrons rms, from the "
+               "``noise`` bench on the schematic.\n")
+    out.append(table(["Group"] + list(CORNERS), rows))
+
+    # input device sizes
     listed = []
-    for key in ("landed", "headroom", 0.15, 0.20, "limited"):
-        if key in choices and choices[key]["index"] not in [size["index"] for size in listed]:
-            listed.append(choices[key])
+    for size in [choices[key] for key in ("landed", "headroom") + SHIFTS] + [
+            at("ff_hot", index) for index, _ in common.values()]:
+        if size["index"] not in [entry["index"] for entry in listed]:
+            listed.append(size)
     rows = []
     for size in listed:
         index = size["index"]
@@ -331,11 +565,13 @@ def main(argv=None):
     out.append("Input device\n~~~~~~~~~~~~\n")
     out.append("The device alone at 800 uA, input-referred, from ``floor_device`` (schematic). Flicker is "
                "the density with the 10 MHz level taken out, and that level still holds some flicker "
-               "because the flicker corner lies near 1 MHz. The ENC columns are estimates: "
+               "because the flicker corner lies near 1 MHz. The gate current is its magnitude with the "
+               "drain at 0.41 V. The ENC columns are estimates: "
                "the device's input-referred spectrum in series with the gate, times the capacitance at "
                "``in`` (10 pF, 0.1 pF of injection, Cf and the gate), and its gate current as shot noise, "
                "both weighted by the channel's own charge transfer from ``floor_channel`` at the same "
-               "corner.\n")
+               "corner. The sizes are the landed device, the choices of the floor below and the sizes "
+               "chosen for each way of returning Rf.\n")
     out.append(table(["W/L (um)", "Corner", "VSG (mV)", "White at 10 MHz (nV/rtHz)",
                       "Flicker at 10 kHz (nV/rtHz)", "Flicker at 100 kHz (nV/rtHz)", "Gate current (nA)",
                       "Gate capacitance (pF)", "Flicker (e)", "Thermal (e)", "Gate shot (e)",
@@ -383,14 +619,14 @@ def main(argv=None):
                     f"{estimates[('tt', size['index'])]['device']:.0f}",
                     f"{estimates[('ff_hot', size['index'])]['device']:.0f}"]
         rows.append(row)
-    out.append("\nThe same with a level shift of 0.15 or 0.20 V, which lowers the VSG needed at ff_hot by "
-               "as much.\n")
+    out.append("\nThe same with the VSG needed at ff_hot lowered by 0.15 or 0.20 V, as a shift of that size "
+               "would lower it if nothing but the CSA output limited it.\n")
     out.append(table(["L (um)", "W, 0.15 V (um)", "VSG at ff_hot (mV)", "tt (e)", "ff_hot (e)",
                       "W, 0.20 V (um)", "VSG at ff_hot (mV)", "tt (e)", "ff_hot (e)"], rows))
 
     # check of the estimate on the landed device
     rows = []
-    for corner in NOISE_CORNERS:
+    for corner in CORNERS:
         parts = noise_runs[corner]["devices"]
         key = next(name for name in parts if re.search(r"xcsa\.xin\.", name))
         scale = noise_runs[corner]["scale"]
@@ -409,71 +645,158 @@ def main(argv=None):
     out.append(table(["Corner", "Flicker, measured / estimate", "Thermal, measured / estimate",
                       "Gate shot, measured / estimate", "Leakage, measured / estimate"], rows))
 
-    # floor
+    # floor with Rf returned to the CSA output
     rows = []
     floor_values = {}
+    plain = OPTIONS[0]
     for key, label in (("landed", "landed device 390/0.6 um"),
                        ("headroom", f"best size under the headroom row, {size_name(choices['headroom'])} um"),
-                       (0.15, f"level shift of 0.15 V, best size {size_name(choices[0.15])} um"),
-                       (0.20, f"level shift of 0.20 V, best size {size_name(choices[0.20])} um"),
-                       ("limited", "level shift, best size that keeps vref1 under the first amplifier's "
-                        f"limit, {size_name(choices.get('limited', landed))} um")):
-        if key not in choices:
-            continue
+                       (0.15, f"VSG 0.15 V lower, best size {size_name(choices[0.15])} um"),
+                       (0.20, f"VSG 0.20 V lower, best size {size_name(choices[0.20])} um")):
         index = choices[key]["index"]
         row = [label]
         for corner in ("tt", "ff_hot"):
-            channel = channels[corner]
-            rf = need(levels[corner], "rf_mohm", f"levels {corner}") * 1e6
-            lumped = channel.parallel(np.sqrt(4 * BOLTZMANN * channel.temperature / rf))
-            leak = grouped[corner]["leakage shot noise"]
-            device = estimates[(corner, index)]["device"]
+            values = floor_of(plain, corner, index)
             measured_input = grouped[corner]["input PMOS"]
             others = max(noise_runs[corner]["enc"] ** 2 - measured_input ** 2, 0) ** 0.5
-            alone = rss(device, leak, lumped)
-            present = rss(device, others)
-            floor_values[(key, corner)] = (device, alone, present, lumped)
-            row += [f"{device:.0f}", f"{alone:.0f}", f"{present:.0f}"]
+            present = rss(values["device"], others)
+            floor_values[(key, corner)] = (values["device"], values["floor"], present, values["rf"])
+            row += [f"{values['device']:.0f}", f"{values['floor']:.0f}", f"{present:.0f}"]
         rows.append(row)
     out.append("Floor\n~~~~~\n")
     out.append("ENC in electrons rms. The device column is the estimate above. The floor adds only the "
                "measured leakage shot noise and Rf as a lumped resistor at its measured value (4kT/Rf, "
                "weighted like the leakage). The third column of each corner keeps every other source at its "
                "measured contribution from the ``noise`` run and replaces the input PMOS group with the "
-               "device estimate. Sums are roots of sums of squares.\n")
-    lumped_text = ", ".join(f"{floor_values[('landed', corner)][3]:.0f} e at {corner} "
-                            f"(Rf {need(levels[corner], 'rf_mohm', corner):.1f} Mohm)"
-                            for corner in ("tt", "ff_hot"))
+               "device estimate. Sums are roots of sums of squares. The last two rows ignore the headroom "
+               "of the node that Rf returns to.\n")
+    lumped_text = ", ".join(f"{rf_enc(corner, 1.0):.0f} e at {corner} "
+                            f"(Rf {levels[corner]['rf_mohm']:.1f} Mohm)" for corner in CORNERS)
     out.append(f"The lumped Rf gives {lumped_text}.\n")
     out.append(table(["Input device", "Device, tt", "Floor, tt", "Others as measured, tt",
                       "Device, ff_hot", "Floor, ff_hot", "Others as measured, ff_hot"], rows))
 
-    # level shift dc levels
+    # first biquad network at half impedance
     rows = []
-    margins = {}
-    for key in SHIFTS + ("limited",):
-        if key not in choices:
+    for corner in CORNERS:
+        parts = networks[corner]
+        rows.append([corner, f"{parts['rd']:.0f}", f"{parts['r2']:.0f}", f"{parts['r3']:.0f}",
+                     f"{rss(*parts.values()):.0f}", f"{network[corner]:.0f}"])
+    out.append("First biquad network at half impedance\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n")
+    out.append("rd, r2 and r3 of the first biquad as measured in the ``noise`` runs (schematic, Cd of "
+               f"20 pF), in electrons rms. The last column is an estimate, not a measurement: the three "
+               f"together scaled by the square root of the impedance ratio ({NETWORK_RATIO:g}) for Cd of "
+               f"40 pF with rd, r2 and r3 halved. It stands until that network is measured.\n")
+    out.append(table(["Corner", "rd (e)", "r2 (e)", "r3 (e)", "Together at 20 pF (e)",
+                      "Estimate at 40 pF (e)"], rows))
+
+    # headroom of the landed channel and Rf against the leakage
+    rows = []
+    for corner in CORNERS:
+        fold = levels[corner]["fold_v"]
+        for base in bases[corner]:
+            rows.append([corner, base["name"], f"{1e3 * base['vsg']:.0f}", f"{1e3 * base['swing']:.0f}",
+                         f"{1e3 * base['drop']:.1f}", f"{1e3 * base['headroom']:.0f}", f"{fold:.3f}",
+                         f"{gate_current(at(corner, 0), fold):.2f}", f"{levels[corner]['rf_mohm']:.1f}",
+                         f"{1e3 * base['first_margin']:+.0f}", f"{1e3 * base['second_margin']:+.0f}"])
+    out.append("Headroom with a shift in Rf's return\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n")
+    out.append("The landed channel at 200 fC from the ``csa`` runs (extracted core), with the fold level, "
+               "Rf and the shaper amplifiers' common-mode margins from ``floor_levels`` (schematic) and the "
+               "landed device's gate current into ``in`` with its drain at the fold level from "
+               "``floor_device``. The drop is the CSA output's static level above ``in``.\n")
+    out.append(table(["Corner", "Detector", "VSG in the channel (mV)", "Swing at 200 fC (mV)", "Drop (mV)",
+                      "Headroom (mV)", "Fold (V)", "Gate current (nA)", "Rf (Mohm)", "First margin (mV)",
+                      "Second margin (mV)"], rows))
+
+    rows = []
+    points = (2e-9, 1e-9, 0.0, -1e-9)
+    for corner in CORNERS:
+        row = [corner]
+        for point in points:
+            value = drop_at(drops[corner], point)
+            row.append("" if value is None else f"{1e3 * value:.1f}")
+        upper, lower = drop_at(drops[corner], 1.5e-9), drop_at(drops[corner], 0.5e-9)
+        row.append(f"{(upper - lower) / 1e-9 / 1e6:.1f}")
+        row.append(f"{outside[corner]}")
+        rows.append(row)
+    out.append("\nThe drop across Rf against the leakage drawn out of ``in`` (``floor_levels``, a sweep from "
+               "4 nA out of ``in`` to 4 nA into it). The landed device's gate current flows into ``in`` "
+               "and is part of every point. Another size changes the net current by its own gate current "
+               "less the landed device's, both at the fold level, and its drop is read from this sweep. "
+               "The slope is taken between 0.5 and 1.5 nA. Sizes whose net current falls outside the "
+               "sweep are set aside.\n")
+    out.append(table(["Corner", "Drop at 2 nA (mV)", "Drop at 1 nA (mV)", "Drop at 0 (mV)",
+                      "Drop at -1 nA (mV)", "Slope at 1 nA (Mohm)", "Sizes set aside"], rows))
+
+    # VSG limits at the landed drop
+    rows = []
+    for option in OPTIONS:
+        name, attenuation, _, drop_factor = option
+        row = [name]
+        for corner in CORNERS:
+            limit = max(vsg_limit(base, drop_factor * base["drop"], attenuation) + at(corner, 0)["vsg_v"]
+                        - base["vsg"] for base in bases[corner])
+            row.append(f"{1e3 * limit:.0f}")
+        rows.append(row)
+    out.append("\nThe least VSG of the input device alone at 800 uA (``floor_device``) with the landed "
+               "device's drop, the worse of 2 and 20 pF. The plain shift feeds ``out_s`` from vdda through "
+               f"a PMOS that needs {1e3 * FEED_HEADROOM:.0f} mV, with ``out_s`` at ``in`` plus the drop and "
+               "the whole swing. The attenuated return carries a of the swing on ``out_s``, and its "
+               "static reference ``vr`` sits above ``out_s`` by a / (1 - a) times the shift, fed like "
+               "``out_s``. The shift is the least that keeps the CSA output 200 mV below vdda and "
+               "``vref1`` and ``vref2`` inside the shaper amplifiers' limits, with the drop at the CSA "
+               "output divided by a. The landed device is at "
+               + ", ".join(f"{1e3 * at(corner, 0)['vsg_v']:.0f} mV at {corner}" for corner in CORNERS) + ".\n")
+    out.append(table(["Return of Rf"] + [f"{corner} (mV)" for corner in CORNERS], rows))
+
+    # best device at each corner for each return
+    rows = []
+    for option in OPTIONS:
+        for corner in CORNERS:
+            size, case, values = per_corner[(option[0], corner)]
+            change = delta[(corner, size["index"])]
+            rows.append([option[0], corner, f"{1e3 * case['limit']:.0f}", size_name(size),
+                         f"{1e3 * size['vsg_v']:.0f}", f"{change['gate']:+.2f}", f"{1e3 * case['drop']:.1f}",
+                         f"{1e3 * case['shift']:.0f}", f"{values['device']:.0f}", f"{values['rf']:.0f}",
+                         f"{values['floor']:.0f}", f"{values['network']:.0f}"])
+    out.append("Floor with a shift in Rf's return\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n")
+    out.append("At each corner, the size on the grid with the lowest device ENC that keeps the headroom of "
+               "``out_s`` (and ``vr``) and of the CSA output at 2 and 20 pF. The VSG limit is the least VSG "
+               "alone at 800 uA for that size's own drop, which its gate current moves. The shift is the "
+               "least one, the worse of the two detectors. The floor is the device, the measured leakage "
+               "shot noise and Rf as a lumped resistor at its value for the return (shortened to a Rf "
+               "where stated). The last column adds the first biquad network at 40 pF, which is an "
+               "estimate scaled from the 20 pF network, not a measurement. ENC in electrons rms.\n")
+    out.append(table(["Return of Rf", "Corner", "VSG limit (mV)", "Best size (um)", "VSG (mV)",
+                      "Gate current change (nA)", "Drop (mV)", "Shift (mV)", "Device (e)", "Rf (e)",
+                      "Floor (e)", "With the first biquad network, estimate (e)"], rows))
+
+    rows = []
+    for option in OPTIONS:
+        name, attenuation, rf_factor, _ = option
+        if name not in common:
+            rows.append([name, "none"] + [""] * 12)
             continue
-        index = choices[key]["index"]
-        # the least shift that keeps the headroom row with this size
-        label = f"{key:.2f}" if key != "limited" else f"{max(vsg_min - choices[key]['vsg_v'], 0):.3f}"
-        for corner in LEVEL_CORNERS:
-            figures = levels[corner]
-            step = at(corner, 0)["vsg_v"] - at(corner, index)["vsg_v"]
-            in_level = figures["in_v"] + step
-            vref1 = figures["vref1_v"] + step
-            limit = figures["first_cm_limit_v"]
-            margin = limit - vref1
-            ratio = (figures["vref2_v"] - figures["vbl_v"]) / (figures["vref1_v"] - figures["vbl_v"])
-            vref2 = figures["vref2_v"] + ratio * step
-            margin2 = figures["second_cm_limit_v"] - vref2
-            margins[(key, corner)] = (margin, margin2)
-            rows.append([label, size_name(choices[key]), corner, f"{SUPPLIES[corner]:.2f}",
-                         f"{in_level:.3f}", f"{vref1:.3f}", f"{figures['first_pair_vsg_mv']:.0f}",
-                         f"{figures['first_tail_vdsat_mv']:.0f}", f"{figures['first_cut_mv']:.0f}",
-                         f"{limit:.3f}", f"{1e3 * margin:+.0f}", f"{1e3 * margin2:+.0f}"])
+        index, entries = common[name]
+        decay = levels["ff_hot"]["rf_mohm"] * channels["ff_hot"].cf * 1e6 * rf_factor / attenuation
+        rpz = grouped["ff_hot"]["Rpz copies and trim segments"] * (NETWORK_RATIO * attenuation / rf_factor) ** 0.5
+        row = [name, size_name(at("ff_hot", index)), f"{1e3 * entries['ff_hot'][0]['shift']:.0f}"]
+        row += [f"{entries[corner][1]['floor']:.0f}" for corner in CORNERS]
+        row += [f"{entries[corner][1]['network']:.0f}" for corner in CORNERS]
+        row += [f"{1e6 * decay:.0f}", f"{rpz:.0f}", f"{entries['ff_hot'][1]['rf']:.0f}"]
+        rows.append(row)
+    out.append("\nOne size for every corner: the size that keeps the headroom at all four corners with one "
+               "shift, the largest of its least shifts, and has the lowest worst floor with the first "
+               "biquad network (estimate). The decay is Rf Cf / a at ff_hot. The Rpz copies are the "
+               "measured group at ff_hot scaled to Cd of 40 pF and to the decay (an estimate, outside the "
+               "floor). ENC in electrons rms.\n")
+    out.append(table(["Return of Rf", "Size (um)", "Shift (mV)"] + [f"Floor, {corner}" for corner in CORNERS]
+                     + [f"With the network, {corner}" for corner in CORNERS]
+                     + ["Decay at ff_hot (us)", "Rpz copies at 40 pF, ff_hot (e)", "Rf, ff_hot (e)"], rows))
+
+    # dc levels of the landed channel
     rows_now = []
-    for corner in LEVEL_CORNERS:
+    for corner in CORNERS:
         figures = levels[corner]
         rows_now.append([corner, f"{SUPPLIES[corner]:.2f}", f"{figures['in_v']:.3f}", f"{figures['pz_v']:.3f}",
                          f"{figures['vref1_v']:.3f}", f"{figures['first_pair_vsg_mv']:.0f}",
@@ -489,23 +812,55 @@ def main(argv=None):
     out.append(table(["Corner", "vdda (V)", "in (V)", "pz (V)", "vref1 (V)", "Pair VSG (mV)",
                       "Tail VDSsat (mV)", "Cut drop (mV)", "Limit (V)", "First margin (mV)",
                       "Second margin (mV)"], rows_now))
-    out.append("\nWith the level shift (estimate): ``in`` rises by the VSG that the chosen size saves at "
-               "800 uA in ``floor_device``, ``vref1`` and ``pz`` follow it with the replica offset that "
-               "the landed channel shows, and ``vref2`` follows ``vref1`` through its divider ratio. The "
-               "amplifiers are the landed ones.\n")
-    out.append(table(["Shift (V)", "Input device (um)", "Corner", "vdda (V)", "in (V)", "vref1 and pz (V)",
-                      "Pair VSG (mV)", "Tail VDSsat (mV)", "Cut drop (mV)", "Limit (V)",
-                      "First margin (mV)", "Second margin (mV)"], rows))
 
-    Path(args.rst).write_text("\n".join(out))
-    worst = min(((key, value) for key, value in margins.items() if key[0] != "limited"),
-                key=lambda item: item[1][0])
+    # dc levels with the shift, for the sizes of one size for every corner
+    rows = []
+    for option in OPTIONS:
+        name = option[0]
+        if name not in common:
+            continue
+        index, entries = common[name]
+        for corner in CORNERS:
+            case = entries[corner][0]
+            vdda = SUPPLIES[corner]
+            level = vdda - case["vsg"]
+            output = level - case["shift"] + case["drop"] / option[1]
+            reference = "" if case["reference"] is None else f"{vdda - case['reference']:.3f}"
+            slope = delta[(corner, index)]["slope"]
+            landed_slope = slope_at(drops[corner], LEAKAGE)
+            slope_text = "" if slope is None else f"{100 * (slope / landed_slope - 1):+.0f}"
+            rows.append([name, size_name(at(corner, index)), corner, f"{level:.3f}",
+                         f"{level + case['drop']:.3f}", reference, f"{output:.3f}",
+                         f"{1e3 * case['shift']:.0f}", f"{1e3 * case['out_s']:.0f}", f"{1e3 * case['output']:.0f}",
+                         "" if case["reference"] is None else f"{1e3 * case['reference']:.0f}",
+                         f"{1e3 * case['first_margin']:+.0f}", f"{1e3 * case['second_margin']:+.0f}",
+                         slope_text])
+    out.append("\nWith the shift, for the sizes and the shift of one size for every corner, the worse "
+               "detector (estimate). Only ``in`` rises, by the VSG that the size gives up at 800 uA. The "
+               "CSA output moves by the change of its drop over a and by the VSG given up less the shift, "
+               "and ``vref1``, ``pz`` and ``vref2`` move by the VSG given up less the shift through their "
+               "matched shifters. The headroom columns are below vdda at 200 fC, and ``vr`` is static. "
+               "The last column is the change of Rf's slope at its new net current against the landed "
+               "device's, from the leakage sweep.\n")
+    out.append(table(["Return of Rf", "Input device (um)", "Corner", "in (V)", "out_s (V)", "vr (V)",
+                      "CSA output (V)", "Shift (mV)", "out_s headroom (mV)", "CSA output headroom (mV)",
+                      "vr headroom (mV)", "First margin (mV)", "Second margin (mV)",
+                      "Rf slope change (%)"], rows))
+
+    rst.write_text("\n".join(out))
     print(f"vsg_min_mv = {1e3 * vsg_min:.1f}")
     for key, size in choices.items():
         print(f"choice {key}: {size_name(size)} vsg_ff_hot {1e3 * size['vsg_v']:.0f} mV")
     for (key, corner), values in floor_values.items():
         print(f"floor {key} {corner}: device {values[0]:.0f} floor {values[1]:.0f} present {values[2]:.0f}")
-    print(f"worst first margin: shift {worst[0][0]} at {worst[0][1]}: {1e3 * worst[1][0]:+.0f} mV")
+    for (name, corner), (size, case, values) in per_corner.items():
+        print(f"{name}, {corner}: limit {1e3 * case['limit']:.0f} mV, {size_name(size)} at "
+              f"{1e3 * size['vsg_v']:.0f} mV, floor {values['floor']:.0f} e, with the network "
+              f"{values['network']:.0f} e")
+    for name, (index, entries) in common.items():
+        worst = max(CORNERS, key=lambda corner: entries[corner][1]["network"])
+        print(f"{name}, every corner: {size_name(at('ff_hot', index))}, worst with the network "
+              f"{entries[worst][1]['network']:.0f} e at {worst}")
     return 0
 
 
