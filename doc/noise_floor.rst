@@ -1,34 +1,62 @@
 Noise floor
 ===========
 
-The ENC of ``crest_channel`` is set first by the CSA input device, a PMOS at about 800 uA with its source at vdda and its gate at ``in``, and then by the sources around it. The DC feedback through Rf holds the CSA output at the level of ``in``. The project's headroom row (CSA output at least 200 mV below vdda at 200 fC, 2 and 20 pF) therefore fixes the input device's VSG at ff_hot, and with it the device's inversion level. This page gives the ENC that the channel can reach under that row with every other source at its best, and evaluates a level shift in the DC feedback that would free the VSG.
+The ENC of ``crest_channel`` is set first by the CSA input device, a PMOS at about 800 uA with its source at vdda and its gate at ``in``, and then by the sources around it. In the landed channel the DC feedback through Rf holds the CSA output near the level of ``in``. The project's headroom row (CSA output at least 200 mV below vdda at 200 fC, 2 and 20 pF) therefore fixes the input device's VSG at ff_hot, and with it the device's inversion level. This page gives the ENC that the channel can reach under that row with every other source at its best, and the ENC that a shift in Rf's return reaches, built in two ways.
 
 Method
 ------
 
-The input device is simulated alone (``floor_device``, studies/input_device.sp) at 800 uA, with its drain held at 0.41 V (the fold level at tt) and its gate set by a DC sweep. Widths of 100 to 3000 um in 10 um fingers and lengths of 0.13 to 1.6 um are swept. The device's drain current is sensed by a current-controlled source, so that ``.noise`` refers its noise to the gate.
+The input device is simulated alone (``floor_device``, studies/input_device.sp) at 800 uA, with its drain held at 0.41 V (the fold level at tt) and its gate set by a DC sweep. Widths of 100 to 3000 um in 10 um fingers and lengths of 0.13 to 1.6 um are swept. The device's drain current is sensed by a current-controlled source, so that ``.noise`` refers its noise to the gate. The gate current into ``in`` is also read with the drain at 0.35, 0.45, 0.55 and 0.65 V, which span the fold levels of the four corners.
 
-At ff_hot the extracted core has 210 mV of headroom (the worse of 2 and 20 pF), 10 mV above the row, with the landed device (390/0.6 um), whose VSG at 800 uA is 449 mV. Because the output follows ``in``, every millivolt of VSG given up costs a millivolt of headroom. A size keeps the row if its VSG at ff_hot is 440 mV or more.
+The ENC of a size in the channel is an estimate. The device's input-referred spectrum is placed in series with the gate and multiplied by the capacitance at ``in`` (10 pF detector, 0.1 pF of the injection capacitor, Cf and the device's gate capacitance). Its gate current is counted as shot noise into ``in``. Both are weighted by the channel's own charge transfer, which ``floor_channel`` (studies/channel.sp, the ``noise`` testbench with its input-referred spectrum kept) measures at the same corner. The channel netlist is not changed, so the noise is not injected in the channel's ``.noise``. For the landed device the estimate reads 3 to 4% low on flicker and 3 to 9% high on thermal noise against the ``noise`` runs, and matches them on the 1 nA leakage. The thermal figure reads high because the 10 MHz density still holds some flicker noise. The gate shot noise reads 5 to 22% low, most at ff_hot, because PSP counts the shot noise of each tunnelling current while the estimate takes the net gate current.
 
-The ENC of a size in the channel is an estimate. The device's input-referred spectrum is placed in series with the gate and multiplied by the capacitance at ``in`` (10 pF detector, 0.1 pF of the injection capacitor, Cf and the device's gate capacitance). Its gate current is counted as shot noise into ``in``. Both are weighted by the channel's own charge transfer, which ``floor_channel`` (studies/channel.sp, the ``noise`` testbench with its input-referred spectrum kept) measures at the same corner. The channel netlist is not changed, so the noise is not injected in the channel's ``.noise``. For the landed device the estimate reads 3 to 4% low on flicker and 4 to 9% high on thermal noise against the ``noise`` run, and matches it on the 1 nA leakage. The thermal figure reads high because the 10 MHz density still holds some flicker noise. The gate shot noise reads 23% low at ff_hot, where PSP counts the shot noise of each tunnelling current while the estimate takes the net gate current.
+The floor adds to the device only the leakage shot noise as measured and Rf as a lumped resistor at its value (4kT/Rf at the corner's temperature, with Rf from a 1 nA step of the leakage). Sums are roots of sums of squares of measured or estimated contributions. The first biquad network at half impedance (Cd of 40 pF, rd, r2 and r3 halved) has not been measured. Until it is, its contribution is the measured contribution of rd, r2 and r3 scaled by the square root of the impedance ratio (0.71), and every figure that contains it is marked as an estimate.
 
-The floor adds to the device only the leakage shot noise as measured and Rf as a lumped resistor at its measured value (4kT/Rf at the corner's temperature). Sums are roots of sums of squares of measured or estimated contributions.
-
-The DC levels come from ``floor_levels`` (studies/levels.sp), the CSA core, bias and shaper at their operating point on the schematic. The common-mode limit of a shaper amplifier is vdda less the power-down cut drop, the tail's VDSsat (the PSP operating value ``vdss``) and the pair's VSG, all at the operating current. The corner ``ff_hot_low_supply`` (ff devices and bcs passives at 85 C and 1.08 V) is defined in studies/floor.toml.
+The headroom at 200 fC comes from the ``csa`` testbench on the extracted core at 2 and 20 pF, the figures that the headroom row judges. The DC levels come from ``floor_levels`` (studies/levels.sp), the CSA core, bias and shaper at their operating point on the schematic. The common-mode limit of a shaper amplifier is vdda less the power-down cut drop, the tail's VDSsat (the PSP operating value ``vdss``) and the pair's VSG, all at the operating current. ``floor_levels`` also sweeps the leakage from 4 nA out of ``in`` to 4 nA into it and records the static drop across Rf. The corner ``ff_hot_low_supply`` (ff devices and bcs passives at 85 C and 1.08 V) is defined in studies/floor.toml. Every run and its command are listed at the top of the tables.
 
 Floor under the headroom row
 ----------------------------
 
-The best size on the grid under the headroom row is 500/0.8 um (3.3 pF of gate). Alone it gives 310 e at tt and 359 e at ff_hot, 3% and 1% below the landed device. With the leakage and a lumped Rf the floor is 323 e at tt and 373 e at ff_hot. An ENC of 350 e at ff_hot is therefore out of reach on this topology even if every other source were silent. With every other source at its present measured contribution, the best size gives 518 e at tt and 583 e at ff_hot.
+At ff_hot the extracted core has 217 mV of headroom (the worse of 2 and 20 pF), 17 mV above the row, with the landed device (390/0.6 um), whose VSG at 800 uA is 449 mV. While Rf returns to the CSA output, the output follows ``in``, so every millivolt of VSG given up costs a millivolt of headroom. A size keeps the row if its VSG at ff_hot is 433 mV or more.
 
-Level shift
------------
+The best size on the grid under that row is 450/0.6 um (2.2 pF of gate). Alone it gives 306 e at tt and 347 e at ff_hot, 4% below the landed device. With the leakage and a lumped Rf the floor is 320 e at tt and 358 e at ff_hot. An ENC of 350 e at ff_hot is therefore out of reach on this topology even if every other source were silent. With every other source at its present measured contribution, the best size gives 461 e at tt and 518 e at ff_hot.
 
-With Rf and the Rpz copies returned to a copy of the CSA output shifted up by 0.15 V, the input device can run at a VSG of 290 mV at ff_hot. The best size is then 2000/0.3 um, with a floor of 231 e at tt and 268 e at ff_hot (225 e and 266 e with a 0.20 V shift and 2500/0.2 um).
+Shift in Rf's return
+--------------------
 
-The shift raises ``in`` by the VSG that the device gives up, and ``pz`` and ``vref1`` follow. The landed shaper amplifiers leave only 38 to 48 mV between ``vref1`` and the common-mode limit of their PMOS pairs. With a 0.15 V shift ``vref1`` lies 80 mV above the first amplifier's limit at ss_cold, 107 mV above it at ff_hot and 111 mV above it at ff with 85 C and 1.08 V. ``vref2`` also lies 20 mV above the second amplifier's limit at ss_cold and 21 mV above it at ff with 1.08 V. The level shift of 0.15 to 0.2 V does not fit inside the common-mode range of the landed amplifiers at any of the three corners, and is not built. The deciding figure is the first amplifier's margin of -111 mV at ff with 85 C and 1.08 V for the smaller 0.15 V shift. The shift becomes useful only if the limit of both amplifiers rises by at least that much, which this analysis does not evaluate.
+Only ``in`` has to rise to give the input device more VSG. Rf runs from ``in`` to a node ``out_s`` above the CSA output, while the CSA output, the Rpz copies, ``pz``, ``vref1`` and the shaper keep the output level. ``vref1`` and the references at the output level follow the ``in``-level replica through a shifter matched to the one in Rf's return, so the shaper amplifiers' common-mode margins move only by the VSG given up less the shift. ``out_s`` now sets a second headroom condition at 200 fC beside the CSA output's own row, at 2 and 20 pF and at every corner.
 
-The largest shift that the landed pairs allow is about 30 mV. It permits a 600/0.6 um device with a floor of 342 e at ff_hot, but it leaves 1 to 6 mV of common-mode margin, which is no design point.
+Drop across Rf
+~~~~~~~~~~~~~~
+
+The static drop across Rf is smaller than 1 nA times Rf. The input device's gate current flows into ``in`` against the leakage (0.36, 0.14, 0.97 and 1.10 nA for the landed device at tt, ss_cold, ff_hot and ff_hot_low_supply, with the drain at the fold level). At ff_hot the CSA output sits only 5.4 mV above ``in`` on the extracted core, where 24 Mohm would give 24 mV for the leakage alone. Rf is also far from linear. A net current into ``in`` drives its triode sections towards saturation, so at ff_hot the drop is -31 mV with no leakage and -86 mV with 1 nA into ``in``, while it rises by 20 to 24 mV per nA the other way.
+
+Another input device brings another gate current, and the study reads its drop from the leakage sweep at the leakage less that change. Short devices carry less gate current than the landed one and raise the drop. The chosen 2000/0.3 um device carries 0.91 nA less at ff_hot, which raises the drop across the full Rf from 5 to 28 mV and lowers Rf's slope at its operating point by 21% (9% at ff_hot_low_supply, 1 to 2% at tt and ss_cold). The pole-zero trim covers 10%, so the trim of the redrawn channel must be checked at ff_hot on the ``channel`` and ``trim`` testbenches.
+
+Plain shift
+~~~~~~~~~~~
+
+``out_s`` is the CSA output plus S, where S is the drop of a current through an rppd matched to the rppd that sets the current. ``out_s`` is fed from vdda by a PMOS that needs 120 mV, and it carries the whole signal on top of ``in`` and the drop. With the landed device's drop, the input device therefore needs a VSG of 336, 330, 353 and 356 mV at 800 uA (tt, ss_cold, ff_hot, ff_hot_low_supply). S must keep the CSA output's own row and the common-mode margins of both shaper amplifiers, which takes about 80 mV at ff_hot with a device at the limit.
+
+One size must serve every corner. The best is 800/0.45 um (2.7 pF of gate) with a single S of 74 mV. Its floor is 275, 250, 306 and 310 e, and 297, 272, 327 and 330 e with the first biquad network at half impedance (estimate).
+
+Attenuated return
+~~~~~~~~~~~~~~~~~
+
+``out_s`` is a tap of a divider from the CSA output to a static reference ``vr``, so that ``out_s`` = ``vr`` + a (out - ``vr``) carries the fraction a of the signal. The divider puts ``vr`` above ``out_s`` by a / (1 - a) times the shift between ``in`` and the CSA output, and ``vr`` is fed from vdda like ``out_s`` in the plain shift. Both ``out_s`` at 200 fC and ``vr`` must stay 120 mV below vdda. A static ``vr`` also divides every change of the drop by a at the CSA output.
+
+Rf can keep its value, so the decay Rf Cf / a grows by 1/a and the Rpz copies must be scaled up by 1/a to match. Rf can instead be cut to a of its sections, which keeps the decay and the copies, and raises Rf's noise by 1/sqrt(a). Each section of a cut Rf then sees the same voltage as a section of an Rpz copy during a pulse, so their nonlinear resistances still track, while a full Rf at a of the signal does not. a = 0.75 frees no VSG, because ``vr`` sits three times the shift above ``out_s``.
+
+With a = 0.5 and Rf cut to two sections, the input device needs 305, 334, 280 and 284 mV at the landed drop. The best single size is 2000/0.3 um (3.8 pF of gate) with a shift of 160 mV. Its floor is 244, 222, 273 and 273 e, and 268, 246, 296 and 296 e with the first biquad network (estimate). Rf alone gives 107 e at ff_hot against 75 e for the full Rf. ``vr`` is then 128 mV below vdda at ff_hot and ``out_s`` 164 mV below it at 200 fC.
+
+Choice
+~~~~~~
+
+The attenuated return with a = 0.5 and Rf cut to two of its four sections is chosen, with a 2000/0.3 um input device. Its floor is 273 e at ff_hot and ff_hot_low_supply, against 306 and 310 e for the plain shift, and 296 e against 330 e with the first biquad network (estimate). Keeping the full Rf instead doubles the decay to 44 us for 4 e less, and a = 0.25 with the full Rf quadruples it to 87 us for 12 e less. Neither is taken, because the pole-zero network, its trim and every testbench are set for the present decay, and a longer decay holds a large charge longer on the CSA output's headroom.
+
+The single shift of 160 mV is set by the CSA output's row at ff_hot. At tt and ss_cold it is larger than the VSG given up, so the CSA output, ``pz`` and ``vref1`` sit 22 to 41 mV below their present levels there. The lower common-mode limits of the shaper amplifiers and of the CSA output stage are not evaluated here. The noise of the divider and of ``vr`` reaches ``in`` only through Rf and is not in the floor. The larger input device also changes the charge loop, whose compensation is not part of this study.
+
+What remains above the floor at ff_hot is structural. The measured contributions of the ``noise`` run at ff_hot (529 e) hold 163 e from the CSA sink, 126 e from its mirror branch, 147 e and 118 e from the two shaper amplifiers and 193 e from the shaper resistors, so the channel stays above 350 e at ff_hot with the chosen shift unless those parts fall as well.
 
 Tables
 ------
