@@ -6,7 +6,7 @@ The ENC of ``crest_channel`` is set first by the CSA input device, a PMOS at abo
 Method
 ------
 
-The input device is simulated alone (``floor_device``, studies/input_device.sp) at 800 uA, with its drain held at 0.41 V (the fold level at tt) and its gate set by a DC sweep. Widths of 100 to 3000 um in 10 um fingers and lengths of 0.13 to 1.6 um are swept. The device's drain current is sensed by a current-controlled source, so that ``.noise`` refers its noise to the gate. The gate current into ``in`` is also read with the drain at 0.35, 0.45, 0.55 and 0.65 V, which span the fold levels of the four corners.
+The input device is simulated alone (``floor_device``, studies/input_device.sp) at 800 uA, with its drain held at 0.41 V, inside the fold levels of the corners (0.37 to 0.59 V), and its gate set by a DC sweep. Widths of 100 to 3000 um in 10 um fingers and lengths of 0.13 to 1.6 um are swept. The device's drain current is sensed by a current-controlled source, so that ``.noise`` refers its noise to the gate. The gate current into ``in`` is also read with the drain at 0.35, 0.45, 0.55 and 0.65 V, which span the fold levels of the four corners.
 
 The ENC of a size in the channel is an estimate. The device's input-referred spectrum is placed in series with the gate and multiplied by the capacitance at ``in`` (10 pF detector, 0.1 pF of the injection capacitor, Cf and the device's gate capacitance). Its gate current is counted as shot noise into ``in``. Both are weighted by the channel's own charge transfer, which ``floor_channel`` (studies/channel.sp, the ``noise`` testbench with its input-referred spectrum kept) measures at the same corner. The channel netlist is not changed, so the noise is not injected in the channel's ``.noise``. For the landed device the estimate reads 3 to 4% low on flicker and 3 to 9% high on thermal noise against the ``noise`` runs, and matches them on the 1 nA leakage. The thermal figure reads high because the 10 MHz density still holds some flicker noise. The gate shot noise reads 5 to 22% low, most at ff_hot, because PSP counts the shot noise of each tunnelling current while the estimate takes the net gate current.
 
