@@ -31,7 +31,7 @@ Drop across Rf
 
 The static drop across Rf is smaller than 1 nA times Rf. The input device's gate current flows into ``in`` against the leakage (0.36, 0.14, 0.97 and 1.10 nA for the landed device at tt, ss_cold, ff_hot and ff_hot_low_supply, with the drain at the fold level). At ff_hot the CSA output sits only 5.4 mV above ``in`` on the extracted core, where 24 Mohm would give 24 mV for the leakage alone. Rf is also far from linear. A net current into ``in`` drives its triode sections towards saturation, so at ff_hot the drop is -31 mV with no leakage and -86 mV with 1 nA into ``in``, while it rises by 20 to 24 mV per nA the other way.
 
-Another input device brings another gate current, and the study reads its drop from the leakage sweep at the leakage less that change. Short devices carry less gate current than the landed one and raise the drop. The chosen 2000/0.3 um device carries 0.91 nA less at ff_hot, which raises the drop across the full Rf from 5 to 28 mV and lowers Rf's slope at its operating point by 21% (9% at ff_hot_low_supply, 1 to 2% at tt and ss_cold). The pole-zero trim covers 10%, so the trim of the redrawn channel must be checked at ff_hot on the ``channel`` and ``trim`` testbenches.
+Another input device brings another gate current, and the study reads its drop from the leakage sweep at the leakage less that change. Short devices carry less gate current than the landed one and raise the drop. The 2000/0.3 um device of the attenuated return carries 0.91 nA less at ff_hot, which raises the drop across the full Rf from 5 to 28 mV and lowers Rf's slope at its operating point by 21% (9% at ff_hot_low_supply, 1 to 2% at tt and ss_cold). The pole-zero trim covers 10%, so the trim of a channel built that way must be checked at ff_hot on the ``channel`` and ``trim`` testbenches.
 
 Plain shift
 ~~~~~~~~~~~
@@ -52,11 +52,11 @@ With a = 0.5 and Rf cut to two sections, the input device needs 305, 334, 280 an
 Choice
 ~~~~~~
 
-The attenuated return with a = 0.5 and Rf cut to two of its four sections is chosen, with a 2000/0.3 um input device. Its floor is 273 e at ff_hot and ff_hot_low_supply, against 306 and 310 e for the plain shift, and 296 e against 330 e with the first biquad network (estimate). Keeping the full Rf instead doubles the decay to 44 us for 4 e less, and a = 0.25 with the full Rf quadruples it to 87 us for 12 e less. Neither is taken, because the pole-zero network, its trim and every testbench are set for the present decay, and a longer decay holds a large charge longer on the CSA output's headroom.
+The attenuated return with a = 0.5 and Rf cut to two of its four sections has the lower floor, 273 e at ff_hot and ff_hot_low_supply against 306 and 310 e for the plain shift, and 296 e against 330 e with the first biquad network (estimate). Keeping the full Rf instead doubles the decay to 44 us for 4 e less, and a = 0.25 with the full Rf quadruples it to 87 us for 12 e less.
 
-The single shift of 160 mV is set by the CSA output's row at ff_hot. At tt and ss_cold it is larger than the VSG given up, so the CSA output, ``pz`` and ``vref1`` sit 22 to 41 mV below their present levels there. The lower common-mode limits of the shaper amplifiers and of the CSA output stage are not evaluated here. The noise of the divider and of ``vr`` reaches ``in`` only through Rf and is not in the floor. The larger input device also changes the charge loop, whose compensation is not part of this study.
+The plain shift is built, with an 800/0.6 um input device and a shift of 72 mV at tt. The deciding figure is the gate range of the Rpz copies at ss_cold. The copies stay at the CSA output's level, so their gate generator ``vg_pz`` must sit one replica VSG below it, and its 190 nA sink needs about 0.1 V above vssa to stay saturated at -20 C. With the plain shift the CSA output sits at 503 mV at ss_cold, ``vg_pz`` at 55 mV, and a copy's VSG is already 13 mV below Rf's (447 against 460 mV, ``csa`` at ss_cold on the schematic). The single 160 mV shift of the attenuated return puts the output 22 to 41 mV lower at tt and ss_cold, which drives the sink further into triode and the copies' resistance further from Rf's at a corner where no trim is chosen. The noise of the divider and of ``vr`` would reach ``in`` only through Rf, and the larger input device would need the charge loop's compensation scaled.
 
-What remains above the floor at ff_hot is structural. The measured contributions of the ``noise`` run at ff_hot (529 e) hold 163 e from the CSA sink, 126 e from its mirror branch, 147 e and 118 e from the two shaper amplifiers and 193 e from the shaper resistors, so the channel stays above 350 e at ff_hot with the chosen shift unless those parts fall as well.
+What remains above the floor at ff_hot is structural. The measured contributions of the ``noise`` run at ff_hot (529 e) hold 163 e from the CSA sink, 126 e from its mirror branch, 147 e and 118 e from the two shaper amplifiers and 193 e from the shaper resistors, so the channel stays above 350 e at ff_hot with either shift unless those parts fall as well.
 
 Tables
 ------
