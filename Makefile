@@ -65,7 +65,7 @@ enc-sweep: all
 	$(PYTHON) tools/enc_sweep.py build/enc_sweep $(ENC_CORNERS) --rst doc/enc_sweep.rst \
 		--csv doc/enc_sweep.csv && exit $$status
 
-# outside CI, about 3 minutes; the input device, the channel's charge
+# outside CI, about 15 minutes; the input device, the channel's charge
 # transfer and dc levels, written to doc/noise_floor_tables.rst
 noise-floor: all
 	studies/run
