@@ -6,6 +6,11 @@ crest_channel short power-down pulses during the wake-up and in active mode
 * pulse edges of pd, released at 1 us from a long power-down
 .param pdon=2u pdoff=3u pdinit=1 clkamp={vddd} tq={pdoff+10u}
 
+* signoff runs one deck for each part that the rows list, side by side. Each
+* part holds two of the six cases and its own settled reference.
+.param part=1
+.csparam part={part}
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vext vext 0 {vdd}
@@ -44,44 +49,53 @@ cready ready 0 50f
 set num_threads=1
 set wr_singlescale
 
-* 1 us into the precharge
-tran 2n 16u 0 10n
-wrdata precharge.txt v(out) v(q)
+if part = 1
+  * 2 us in active mode
+  alterparam pdon=11u
+  alterparam pdoff=13u
+  reset
+  tran 2n 26u 0 10n
+  wrdata active_long.txt v(out) v(q)
 
-* 1 us into the fast reset
-alterparam pdon=4u
-alterparam pdoff=5u
-reset
-tran 2n 18u 0 10n
-wrdata fast_reset.txt v(out) v(q)
+  * shorter than a clock period, during the precharge
+  alterparam pdon=2u
+  alterparam pdoff=2.04u
+  reset
+  tran 2n 15u 0 10n
+  wrdata precharge_glitch.txt v(out) v(q)
+end
 
-* between the fast reset and ready
-alterparam pdon=6u
-alterparam pdoff=6.5u
-reset
-tran 2n 19.5u 0 10n
-wrdata settle.txt v(out) v(q)
+if part = 2
+  * shorter than a clock period, in active mode
+  alterparam pdon=11u
+  alterparam pdoff=11.04u
+  reset
+  tran 2n 24u 0 10n
+  wrdata active_glitch.txt v(out) v(q)
 
-* 2 us in active mode
-alterparam pdon=11u
-alterparam pdoff=13u
-reset
-tran 2n 26u 0 10n
-wrdata active_long.txt v(out) v(q)
+  * 1 us into the precharge
+  alterparam pdon=2u
+  alterparam pdoff=3u
+  reset
+  tran 2n 16u 0 10n
+  wrdata precharge.txt v(out) v(q)
+end
 
-* shorter than a clock period, in active mode
-alterparam pdon=11u
-alterparam pdoff=11.04u
-reset
-tran 2n 24u 0 10n
-wrdata active_glitch.txt v(out) v(q)
+if part = 3
+  * 1 us into the fast reset
+  alterparam pdon=4u
+  alterparam pdoff=5u
+  reset
+  tran 2n 18u 0 10n
+  wrdata fast_reset.txt v(out) v(q)
 
-* shorter than a clock period, during the precharge
-alterparam pdon=2u
-alterparam pdoff=2.04u
-reset
-tran 2n 15u 0 10n
-wrdata precharge_glitch.txt v(out) v(q)
+  * between the fast reset and ready
+  alterparam pdon=6u
+  alterparam pdoff=6.5u
+  reset
+  tran 2n 19.5u 0 10n
+  wrdata settle.txt v(out) v(q)
+end
 
 * reference: active operating point, switches open, clock stopped
 alterparam pdinit=0

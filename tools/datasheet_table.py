@@ -2,6 +2,7 @@
 """Write the datasheet's electrical characteristics from a signoff run's values.csv."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -36,6 +37,21 @@ LINES = [
 ]
 
 
+def join_parts(points):
+    """One point a corner where a bench runs in parts (where 'tt part=2').
+
+    A part holds some of the bench's cases, so a corner's figure is the
+    largest of its parts. Every row that is split this way has an upper limit.
+    """
+    joined = {}
+    for where, point in points.items():
+        match = re.fullmatch(r"(\S+) part=\S+", where)
+        where = match[1] if match else where
+        if where not in joined or point[0] > joined[where][0]:
+            joined[where] = point
+    return joined
+
+
 def spread(points):
     """Least, typical (tt alone) and largest value of a row's points."""
     values = [value for value, _, _ in points.values()]
@@ -67,7 +83,7 @@ def render(table, run):
     for row, parameter, conditions, limit, source in LINES:
         if row not in table:
             raise ValueError(f"the run has no figure for the row {row}")
-        points = table[row]
+        points = join_parts(table[row])
         units = {unit for _, unit, _ in points.values()}
         if len(units) != 1:
             raise ValueError(f"the row {row} has more than one unit")
