@@ -112,6 +112,21 @@ The `shaper_amp` bench steps each amplifier's input by 50 mV of either sign, ope
 | second | ss_cold | 60.2 | 174.0 | 2.89 | 215.9 | 3.59 |
 | second | ff_hot | 94.4 | 175.8 | 1.86 | 209.0 | 2.21 |
 
+## Supply ripple
+
+The input device's source sits on vdda and its gate on `in`, so a detector whose AC return is vssa turns ripple on vdda into signal charge. With the detector returned to vdda, the ripple that remains comes through the references (`vbl` divides vdda, and `vref1` is a replica referenced to vdda). The `supply` bench applies 10 mV of ripple to vdda in an AC analysis from the active operating point and prints the ripple amplitude at `out`. It has no row, and signoff runs only the benches that a row names, so `signoff run` leaves it out and its figures come from `signoff sim signoff/crest.toml supply --corner CORNER` (extracted core, 2026-12-24).
+
+| Corner | Detector return | 100 kHz (mV) | 1 MHz (mV) |
+|---|---|---|---|
+| tt | vdda | 8.04 | 29.4 |
+| tt | vssa | 103.8 | 343.9 |
+| ss_cold | vdda | 9.51 | 22.4 |
+| ss_cold | vssa | 114.3 | 260.2 |
+| ff_hot | vdda | 6.48 | 33.5 |
+| ff_hot | vssa | 90.2 | 404.4 |
+
+The AC figures were checked at tt against a transient of 80 us with a real 10 mV sine at 100 kHz on vdda, a one-off copy of the deck that is not kept. The fundamental at `out` over the last period was 103.70 mV with the detector returned to vssa (0.19% distortion) and 8.036 mV with it returned to vdda, against 103.76 and 8.036 mV from the AC analysis.
+
 ## Ports of crest_channel
 
 | Port | Direction | Description |
@@ -145,6 +160,7 @@ A power-down of any length restarts the sequence, including one shorter than a c
 | `shaper` | benches/shaper.sp | phase margin of each biquad amplifier, shaper gain and peaking |
 | `shaper_amp` | benches/shaper_amp.sp | open loop into the real load: A0, GBW, input noise, peak output current on 50 mV input steps against the quiescent current of the output branch |
 | `short_powerdown` | benches/short_powerdown.sp | power-down pulses during the precharge, the fast reset and the wait for `ready`, in active mode, and 40 ns pulses in active mode and during the precharge, each against a run from the active operating point 10 us after the last release: baseline_mv, peak_pct and the same per case |
+| `supply` | benches/supply.sp | `.ac` from 10 mV of ripple on vdda in active mode, the 10 pF detector returned to vdda and then to vssa: ripple_100k_vdda_mv, ripple_1meg_vdda_mv, ripple_100k_vssa_mv, ripple_1meg_vssa_mv (no row) |
 | `model` | benches/model_fit.py with benches/model_small.sp and benches/model_pulse.sp | .op, .ac of the channel's inner nodes and .noise at 2, 10 and 20 pF, fitted into crest_model's parameters; a release from power-down with 100 fC, against the model on the same edges in Icarus: peak_error_pct and every fitted parameter |
 | `sequencer` | benches/sequencer.py with tb/wake_sequencer_tb.sv and tb/wake_sequencer_reset_tb.sv | the RTL and crest_model in Icarus through a long power-down, `pd` and `rst_n` during each phase, short `pd` pulses and a stopped clock, checked at every clock: failures; the reset test with `pd` high and low: unknown_outputs |
 | `flow` | flow/run | the stock OpenROAD flow on sg13g2_stdcell, then each Liberty corner alone with a 5% derate: route_violations, slow_slack_ns, fast_slack_ns |
