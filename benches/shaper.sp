@@ -30,7 +30,7 @@ ebuf csa_int vr1 g1 vr1 1
 rsrc csa_int csa 100
 cwire csa 0 50f
 
-* 20 pf of 1 pf units and 1 mohm rppd to pz
+* 40 pf of 1 pf units and 0.5 mohm rppd to pz, as in csa_core
 xcd1 csa pz cap_cmim w=25.82u l=25.82u
 xcd2 csa pz cap_cmim w=25.82u l=25.82u
 xcd3 csa pz cap_cmim w=25.82u l=25.82u
@@ -51,7 +51,28 @@ xcd17 csa pz cap_cmim w=25.82u l=25.82u
 xcd18 csa pz cap_cmim w=25.82u l=25.82u
 xcd19 csa pz cap_cmim w=25.82u l=25.82u
 xcd20 csa pz cap_cmim w=25.82u l=25.82u
-xrpz csa pz 0 rppd w=0.5u l=1958u b=0
+xcd21 csa pz cap_cmim w=25.82u l=25.82u
+xcd22 csa pz cap_cmim w=25.82u l=25.82u
+xcd23 csa pz cap_cmim w=25.82u l=25.82u
+xcd24 csa pz cap_cmim w=25.82u l=25.82u
+xcd25 csa pz cap_cmim w=25.82u l=25.82u
+xcd26 csa pz cap_cmim w=25.82u l=25.82u
+xcd27 csa pz cap_cmim w=25.82u l=25.82u
+xcd28 csa pz cap_cmim w=25.82u l=25.82u
+xcd29 csa pz cap_cmim w=25.82u l=25.82u
+xcd30 csa pz cap_cmim w=25.82u l=25.82u
+xcd31 csa pz cap_cmim w=25.82u l=25.82u
+xcd32 csa pz cap_cmim w=25.82u l=25.82u
+xcd33 csa pz cap_cmim w=25.82u l=25.82u
+xcd34 csa pz cap_cmim w=25.82u l=25.82u
+xcd35 csa pz cap_cmim w=25.82u l=25.82u
+xcd36 csa pz cap_cmim w=25.82u l=25.82u
+xcd37 csa pz cap_cmim w=25.82u l=25.82u
+xcd38 csa pz cap_cmim w=25.82u l=25.82u
+xcd39 csa pz cap_cmim w=25.82u l=25.82u
+xcd40 csa pz cap_cmim w=25.82u l=25.82u
+xrpza csa pz 0 rppd w=0.5u l=1958u b=0
+xrpzb csa pz 0 rppd w=0.5u l=1958u b=0
 
 xdut vdda 0 pz out vref1 vref1 vbl ib1 ib2 pd pdb pre preb pre preb shaper
 cload out 0 2p
@@ -67,7 +88,8 @@ ibias_loop3 pb3 0 5u
 vg1 g1ac 0 {vref1v}
 vg2 g2ac 0 {(vblv+3*vref1v)/4}
 
-xlcd lpz g1ac cap_cmim w=115.5u l=115.5u
+xlcda lpz g1ac cap_cmim w=115.5u l=115.5u
+xlcdb lpz g1ac cap_cmim w=115.5u l=115.5u
 xloop1 vdda 0 lpz ln1 lo1 g1ac pb1 0 vddd prel prebl shaper_biquad1
 vloop1 lo1 ln1 dc 0 ac 0
 iloop1 0 ln1 dc 0 ac 0

@@ -18,7 +18,8 @@ xamp1 vdd1 0 inp1 inn1 v1amp ibp1 pd pdb pre preb shaper_amp_first
 vout1 v1amp v1 0
 rdc1 v1 inn1 1meg
 cdc1 inn1 0 1
-xcd pz g1 cap_cmim w=115.5u l=115.5u
+xcda pz g1 cap_cmim w=115.5u l=115.5u
+xcdb pz g1 cap_cmim w=115.5u l=115.5u
 xnet1 pz v1 g1 0 shaper_net1
 xnet2l v1 g2 g2 outl 0 shaper_net2
 cloadl outl 0 2p

@@ -72,14 +72,19 @@ xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
 .ends
 
 .subckt shaper_net1 pz v1 b1 vssa
-xrd        pz a1 vssa rppd w=1u l=23.05u b=0
-xr2        a1 v1 vssa rppd w=1u l=107.26u b=0
-xr3        a1 b1 vssa rppd w=2u l=3.90u b=0
-xc1        a1 vssa cap_cmim w=37.33u l=37.33u
-xc2        v1 b1 cap_cmim w=39.73u l=39.73u
-xload1a    v1 vssa cap_cmim w=68u l=68u          ; dominant pole of the uncompensated amplifier
-xload1b    v1 vssa cap_cmim w=68u l=68u
-xcb1       b1 vssa cap_cmim w=57.7u l=57.7u         ; lowers the loop gain at crossover, not the amplifier bandwidth
+* rd, r2 and r3 add their noise to the CSA output one to one, so this network
+* runs at a low impedance level. Cd in csa_core scales with it.
+xrd        pz a1 vssa rppd w=2u l=23.05u b=0     ; rd x Cd sets the CR pole
+xr2        a1 v1 vssa rppd w=2u l=107.26u b=0    ; r2/rd sets the gain
+xr3        a1 b1 vssa rppd w=4u l=3.90u b=0      ; sets f0 and q with r2, c1 and c2
+xc1a       a1 vssa cap_cmim w=37.33u l=37.33u    ; equal units, so c1 and c2 scale exactly
+xc1b       a1 vssa cap_cmim w=37.33u l=37.33u
+xc2a       v1 b1 cap_cmim w=39.73u l=39.73u
+xc2b       v1 b1 cap_cmim w=39.73u l=39.73u
+xload1a    v1 vssa cap_cmim w=60u l=60u          ; dominant pole, small enough for the amplifier bandwidth with c2 on v1
+xload1b    v1 vssa cap_cmim w=60u l=60u
+xcb1a      b1 vssa cap_cmim w=74u l=74u          ; lowers the loop gain at crossover, sized for fast devices at -20 C
+xcb1b      b1 vssa cap_cmim w=74u l=74u
 .ends
 
 .subckt shaper_net2 v1 o2 b2 out vssa

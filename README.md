@@ -152,4 +152,4 @@ A power-down of any length restarts the sequence, including one shorter than a c
 
 The measurement and fitting code (tools/pulse.py, tools/noise.py, tools/linearity.py, tools/trim.py, tools/fit.py, tools/model_run.py, tools/deck.py, tools/wrdata.py) is used by the post scripts in benches/post, the trim search and the model bench, and is tested by `make test` with the flow script's report reading and the document generators.
 
-Four planted faults in signoff/crest.own.toml are patches that signoff applies to a copy: a first-amplifier load capacitor left out (first biquad phase margin), the first biquad's gain resistor at a third of its length (gain), precharge held one clock period too long (sequencer bench), and the Cf top plate left open in the drawn core (LVS, signoff/csa_core.toml).
+Four planted faults in signoff/crest.own.toml are patches that signoff applies to a copy: a first-amplifier load capacitor left out (first biquad phase margin on fast devices at -20 C), the first biquad's gain resistor at a third of its length (gain), precharge held one clock period too long (sequencer bench), and the Cf top plate left open in the drawn core (LVS, signoff/csa_core.toml).
