@@ -56,10 +56,10 @@ module crest_model #(
   localparam real Electron = 1.602176634e-19;
   localparam real Step     = StepNs * 1.0e-9;
 
-  // The pole-zero resistor is 18 copies of Rf in parallel with the five trim
-  // segments, which add 4/31 of a copy per code step.
+  // The pole-zero resistor is 36 copies of Rf in parallel with the five trim
+  // segments, which add 8/31 of a copy per code step.
   function automatic real pole_zero_resistance(input logic [4:0] code);
-    return Rpz * (18.0 + 64.0 / 31.0) / (18.0 + 4.0 * code / 31.0);
+    return Rpz * (36.0 + 128.0 / 31.0) / (36.0 + 8.0 * code / 31.0);
   endfunction
 
   function automatic real charge_gain(input real detector);

@@ -6,9 +6,9 @@ crest-shaper is one readout channel for n-in-p silicon strips, a hard macro on t
                 Cf 1 pF | Rf (triode PMOS) | fast reset
              +--------------------------------+
              |                                |
- in o--------+--[ csa_core ]------------------+--+-- Cd 20 pF --+-- rd --[ biquad 1 ]--[ biquad 2 ]--o out
+ in o--------+--[ csa_core ]------------------+--+-- Cd 40 pF --+-- rd --[ biquad 1 ]--[ biquad 2 ]--o out
  10 pF, 1 nA                                     +-- Rpz -------+          vref1          vref2
-                                                 18 copies of Rf + 5 trim segments, trim[4:0]
+                                                 36 copies of Rf + 5 trim segments, trim[4:0]
  ibias o--[ bias: mirrors, vref1 replica, baseline reference, vg_rst, power-down switches ]
  pd, clk, rst_n o--[ wake_sequencer ]--[ kit gates ]--> precharge, fast_reset, ready
 ```
