@@ -4,7 +4,8 @@
 xrefsw rtop pd vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1      ; power-down cut, few mV drop at 10 uA
 xref ibp ibp rtop vdda sg13_lv_pmos w=2u l=1u ng=1           ; 10 uA diode, long for mirror matching
 xbp1 vbn ibp vdda vdda sg13_lv_pmos w=2u l=1u ng=1
-xbn1 vbn vbn fb1 vssa sg13_lv_nmos w=1.2u l=2.5u ng=1        ; sink reference, same length as the sink
+xbn1 vbn vbn dbn1 vssa sg13_lv_nmos w=1.2u l=2.5u ng=1       ; sink reference, same length as the sink
+xrbn1 dbn1 fb1 vssa rppd w=1u l=36u b=0                     ; 10 kohm, degenerates the reference like the sink
 xfb1 fb1 pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * The sink mirrors the reference about 85 times, so its gate is filtered to keep the
@@ -30,12 +31,14 @@ xfb3 fb3 pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * input device and folded cascode
 xin fold in vdda vdda sg13_lv_pmos w=800u l=0.6u ng=80      ; 800 uA, long for 1/f, vsg near 0.38 V at ff_hot keeps out_s 120 mV below vdda
-xsink fold vbn_f fsink vssa sg13_lv_nmos w=78u l=2.5u ng=13    ; input plus cascode current, long for 1/f
+xsink fold vbn_f dsink vssa sg13_lv_nmos w=78u l=2.5u ng=13    ; input plus cascode current, long for 1/f
+xrsink dsink fsink vssa rppd w=24u l=10u b=0                 ; 115 ohm, 0.1 V that cuts the sink's own noise by about 1 + gm R
 xfsink fsink pdb vssa vssa sg13_lv_nmos w=160u l=0.13u ng=32 ; foot switch, wide because its channel noise degenerates the sink
 xcas load vcn_f fold vssa sg13_lv_nmos w=40u l=0.3u ng=8     ; wide, so fold sits high enough for the sink vdsat at ss_cold
 xload load load vdda vdda sg13_lv_pmos w=48u l=1.5u ng=8     ; long for low gm and 1/f
 xmirror mid load vdda vdda sg13_lv_pmos w=48u l=1.5u ng=8
-xmsink mid vbn_f fmid vssa sg13_lv_nmos w=4u l=2.5u ng=1      ; 44 uA, sets the cascode current through the loop
+xmsink mid vbn_f dmsink vssa sg13_lv_nmos w=4u l=2.5u ng=1     ; 44 uA, sets the cascode current through the loop
+xrmsink dmsink fmid vssa rppd w=2u l=16.4u b=0               ; 2.3 kohm, matched to the reference's degeneration
 xfmid fmid pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1
 
 * class-ab output, quasi-floating gate on the pull-down

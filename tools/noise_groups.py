@@ -9,11 +9,11 @@ CSA_GROUPS = (
     ("Rf", r"xrf\d+$"),
     ("Rpz copies and trim", r"x(rpz|seg|on|onb|off)\d"),
     ("level shift", r"x(rs_|shd|shs|puibs)"),
-    ("sink", r"xsink$"),
+    ("sink", r"xr?sink$"),
     ("cascode", r"xcas$"),
-    ("mirror branch", r"x(mirror|load|msink)$"),
+    ("mirror branch", r"x(mirror|load|r?msink)$"),
     ("power-down switches", r"x(f[a-z]*\d*|pu[a-z]+|pd[a-z]+|refsw|shcut)$"),
-    ("references and gate filters", r"x(vbn_|vcn_|bn\d|bp\d|ref$)"),
+    ("references and gate filters", r"x(vbn_|vcn_|r?bn\d|bp\d|ref$)"),
     ("output stage and compensation", r"x"),
 )
 
