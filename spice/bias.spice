@@ -17,9 +17,9 @@ xcut_amp2  ib_amp2 pdb sa2 vssa sg13_lv_nmos w=2u l=0.13u
 * The replica current runs through two rs units in parallel, so vrep_out sits the
 * csa's S below vrep, with S set by matched rppd and mirrors of the bench current.
 xrep_cut  srep pd vdda vdda sg13_lv_pmos w=20u l=0.13u     ; under 1 mv drop at 10 ua
-xrep      vrep vrep srep vdda sg13_lv_pmos w=10u l=0.6u     ; one finger of the csa input device, 1/80 of its current
-xshift_a  vrep vrep_out vssa rppd w=1u l=52u b=0            ; rs units of the csa shifter
-xshift_b  vrep vrep_out vssa rppd w=1u l=52u b=0
+xrep      vrep vrep srep vdda sg13_lv_pmos w=10u l=0.45u    ; one finger of the csa input device, 1/80 of its current
+xshift_a  vrep vrep_out vssa rppd w=1u l=63u b=0            ; rs units of the csa shifter
+xshift_b  vrep vrep_out vssa rppd w=1u l=63u b=0
 xsink_rep drep ibias vssa vssa sg13_lv_nmos w=4u l=2u
 xcut_rep  vrep_out pdb drep vssa sg13_lv_nmos w=2u l=0.13u
 

@@ -30,7 +30,7 @@ xbn3 vbq vbq fb3 vssa sg13_lv_nmos w=0.4u l=0.5u ng=1        ; quiescent gate le
 xfb3 fb3 pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * input device and folded cascode
-xin fold in vdda vdda sg13_lv_pmos w=800u l=0.6u ng=80      ; 800 uA, long for 1/f, vsg near 0.38 V at ff_hot keeps out_s 120 mV below vdda
+xin fold in vdda vdda sg13_lv_pmos w=800u l=0.45u ng=80     ; 800 uA, vsg near 0.37 V at ff_hot keeps out_s 120 mV below vdda
 xsink fold vbn_f dsink vssa sg13_lv_nmos w=78u l=2.5u ng=13    ; input plus cascode current, long for 1/f
 xrsink dsink fsink vssa rppd w=24u l=10u b=0                 ; 115 ohm, 0.1 V that cuts the sink's own noise by about 1 + gm R
 xfsink fsink pdb vssa vssa sg13_lv_nmos w=160u l=0.13u ng=32 ; foot switch, wide because its channel noise degenerates the sink
@@ -68,8 +68,8 @@ xpdvbq vbq pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xshcut rsh pd vdda vdda sg13_lv_pmos w=20u l=0.13u ng=4     ; power-down cut, about 3 mV at 20 uA
 xshd ibs ibs rsh vdda sg13_lv_pmos w=40u l=1u ng=4           ; 10 uA from ibs, wide so the copy saturates within 120 mV
 xshs out_s ibs rsh vdda sg13_lv_pmos w=40u l=1u ng=4
-xrs_a out_s out vssa rppd w=1u l=52u b=0                    ; two rs units, S of 72 mV at 10 uA
-xrs_b out_s out vssa rppd w=1u l=52u b=0
+xrs_a out_s out vssa rppd w=1u l=63u b=0                    ; two rs units, S of 87 mV at 10 uA
+xrs_b out_s out vssa rppd w=1u l=63u b=0
 xpuibs ibs pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * feedback
