@@ -90,7 +90,7 @@ xpren in pre vrep vssa sg13_lv_nmos w=1u l=0.13u ng=1        ; lifts in from the
 xprep in preb vrep vdda sg13_lv_pmos w=2u l=0.13u ng=1
 
 * pole-zero capacitor
-xcd1 out pz cap_cmim w=25.8u l=25.8u                          ; Cf unit, 20 pF in all
+xcd1 out pz cap_cmim w=25.8u l=25.8u                          ; Cf unit, 40 pF in all
 xcd2 out pz cap_cmim w=25.8u l=25.8u
 xcd3 out pz cap_cmim w=25.8u l=25.8u
 xcd4 out pz cap_cmim w=25.8u l=25.8u
@@ -110,6 +110,26 @@ xcd17 out pz cap_cmim w=25.8u l=25.8u
 xcd18 out pz cap_cmim w=25.8u l=25.8u
 xcd19 out pz cap_cmim w=25.8u l=25.8u
 xcd20 out pz cap_cmim w=25.8u l=25.8u
+xcd21 out pz cap_cmim w=25.8u l=25.8u
+xcd22 out pz cap_cmim w=25.8u l=25.8u
+xcd23 out pz cap_cmim w=25.8u l=25.8u
+xcd24 out pz cap_cmim w=25.8u l=25.8u
+xcd25 out pz cap_cmim w=25.8u l=25.8u
+xcd26 out pz cap_cmim w=25.8u l=25.8u
+xcd27 out pz cap_cmim w=25.8u l=25.8u
+xcd28 out pz cap_cmim w=25.8u l=25.8u
+xcd29 out pz cap_cmim w=25.8u l=25.8u
+xcd30 out pz cap_cmim w=25.8u l=25.8u
+xcd31 out pz cap_cmim w=25.8u l=25.8u
+xcd32 out pz cap_cmim w=25.8u l=25.8u
+xcd33 out pz cap_cmim w=25.8u l=25.8u
+xcd34 out pz cap_cmim w=25.8u l=25.8u
+xcd35 out pz cap_cmim w=25.8u l=25.8u
+xcd36 out pz cap_cmim w=25.8u l=25.8u
+xcd37 out pz cap_cmim w=25.8u l=25.8u
+xcd38 out pz cap_cmim w=25.8u l=25.8u
+xcd39 out pz cap_cmim w=25.8u l=25.8u
+xcd40 out pz cap_cmim w=25.8u l=25.8u
 
 * pole-zero resistor, fixed copies of rf
 xrpz1_1 out vg_pz rpz1_1 out sg13_lv_pmos w=0.15u l=5u ng=1
@@ -184,28 +204,93 @@ xrpz18_1 out vg_pz rpz18_1 out sg13_lv_pmos w=0.15u l=5u ng=1
 xrpz18_2 rpz18_1 vg_pz rpz18_2 out sg13_lv_pmos w=0.15u l=5u ng=1
 xrpz18_3 rpz18_2 vg_pz rpz18_3 out sg13_lv_pmos w=0.15u l=5u ng=1
 xrpz18_4 rpz18_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz19_1 out vg_pz rpz19_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz19_2 rpz19_1 vg_pz rpz19_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz19_3 rpz19_2 vg_pz rpz19_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz19_4 rpz19_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz20_1 out vg_pz rpz20_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz20_2 rpz20_1 vg_pz rpz20_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz20_3 rpz20_2 vg_pz rpz20_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz20_4 rpz20_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz21_1 out vg_pz rpz21_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz21_2 rpz21_1 vg_pz rpz21_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz21_3 rpz21_2 vg_pz rpz21_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz21_4 rpz21_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz22_1 out vg_pz rpz22_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz22_2 rpz22_1 vg_pz rpz22_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz22_3 rpz22_2 vg_pz rpz22_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz22_4 rpz22_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz23_1 out vg_pz rpz23_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz23_2 rpz23_1 vg_pz rpz23_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz23_3 rpz23_2 vg_pz rpz23_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz23_4 rpz23_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz24_1 out vg_pz rpz24_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz24_2 rpz24_1 vg_pz rpz24_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz24_3 rpz24_2 vg_pz rpz24_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz24_4 rpz24_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz25_1 out vg_pz rpz25_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz25_2 rpz25_1 vg_pz rpz25_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz25_3 rpz25_2 vg_pz rpz25_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz25_4 rpz25_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz26_1 out vg_pz rpz26_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz26_2 rpz26_1 vg_pz rpz26_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz26_3 rpz26_2 vg_pz rpz26_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz26_4 rpz26_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz27_1 out vg_pz rpz27_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz27_2 rpz27_1 vg_pz rpz27_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz27_3 rpz27_2 vg_pz rpz27_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz27_4 rpz27_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz28_1 out vg_pz rpz28_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz28_2 rpz28_1 vg_pz rpz28_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz28_3 rpz28_2 vg_pz rpz28_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz28_4 rpz28_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz29_1 out vg_pz rpz29_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz29_2 rpz29_1 vg_pz rpz29_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz29_3 rpz29_2 vg_pz rpz29_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz29_4 rpz29_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz30_1 out vg_pz rpz30_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz30_2 rpz30_1 vg_pz rpz30_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz30_3 rpz30_2 vg_pz rpz30_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz30_4 rpz30_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz31_1 out vg_pz rpz31_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz31_2 rpz31_1 vg_pz rpz31_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz31_3 rpz31_2 vg_pz rpz31_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz31_4 rpz31_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz32_1 out vg_pz rpz32_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz32_2 rpz32_1 vg_pz rpz32_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz32_3 rpz32_2 vg_pz rpz32_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz32_4 rpz32_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz33_1 out vg_pz rpz33_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz33_2 rpz33_1 vg_pz rpz33_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz33_3 rpz33_2 vg_pz rpz33_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz33_4 rpz33_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz34_1 out vg_pz rpz34_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz34_2 rpz34_1 vg_pz rpz34_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz34_3 rpz34_2 vg_pz rpz34_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz34_4 rpz34_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz35_1 out vg_pz rpz35_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz35_2 rpz35_1 vg_pz rpz35_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz35_3 rpz35_2 vg_pz rpz35_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz35_4 rpz35_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz36_1 out vg_pz rpz36_1 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz36_2 rpz36_1 vg_pz rpz36_2 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz36_3 rpz36_2 vg_pz rpz36_3 out sg13_lv_pmos w=0.15u l=5u ng=1
+xrpz36_4 rpz36_3 vg_pz pz out sg13_lv_pmos w=0.15u l=5u ng=1
 
-* pole-zero resistor, trim segments of 2 to 32 sections of 4.845 um (64/31 down to 4/31 of a copy)
-xseg4_1 out gate4 seg4_1 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg4_2 seg4_1 gate4 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
+* pole-zero resistor, trim segments of 1 to 16 sections of 4.845 um (128/31 down to 8/31 of a copy)
+xseg4_1 out gate4 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xon4 gate4 trim4 vg_pz vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xonb4 gate4 trimb4 vg_pz vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff4 gate4 trim4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xseg3_1 out gate3 seg3_1 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg3_2 seg3_1 gate3 seg3_2 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg3_3 seg3_2 gate3 seg3_3 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg3_4 seg3_3 gate3 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg3_2 seg3_1 gate3 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xon3 gate3 trim3 vg_pz vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xonb3 gate3 trimb3 vg_pz vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff3 gate3 trim3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xseg2_1 out gate2 seg2_1 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg2_2 seg2_1 gate2 seg2_2 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg2_3 seg2_2 gate2 seg2_3 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg2_4 seg2_3 gate2 seg2_4 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg2_5 seg2_4 gate2 seg2_5 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg2_6 seg2_5 gate2 seg2_6 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg2_7 seg2_6 gate2 seg2_7 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg2_8 seg2_7 gate2 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg2_4 seg2_3 gate2 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xon2 gate2 trim2 vg_pz vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xonb2 gate2 trimb2 vg_pz vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff2 gate2 trim2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -216,15 +301,7 @@ xseg1_4 seg1_3 gate1 seg1_4 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg1_5 seg1_4 gate1 seg1_5 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg1_6 seg1_5 gate1 seg1_6 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg1_7 seg1_6 gate1 seg1_7 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg1_8 seg1_7 gate1 seg1_8 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg1_9 seg1_8 gate1 seg1_9 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg1_10 seg1_9 gate1 seg1_10 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg1_11 seg1_10 gate1 seg1_11 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg1_12 seg1_11 gate1 seg1_12 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg1_13 seg1_12 gate1 seg1_13 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg1_14 seg1_13 gate1 seg1_14 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg1_15 seg1_14 gate1 seg1_15 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg1_16 seg1_15 gate1 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg1_8 seg1_7 gate1 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xon1 gate1 trim1 vg_pz vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xonb1 gate1 trimb1 vg_pz vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff1 gate1 trim1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -243,23 +320,7 @@ xseg0_12 seg0_11 gate0 seg0_12 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg0_13 seg0_12 gate0 seg0_13 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg0_14 seg0_13 gate0 seg0_14 out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xseg0_15 seg0_14 gate0 seg0_15 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_16 seg0_15 gate0 seg0_16 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_17 seg0_16 gate0 seg0_17 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_18 seg0_17 gate0 seg0_18 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_19 seg0_18 gate0 seg0_19 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_20 seg0_19 gate0 seg0_20 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_21 seg0_20 gate0 seg0_21 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_22 seg0_21 gate0 seg0_22 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_23 seg0_22 gate0 seg0_23 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_24 seg0_23 gate0 seg0_24 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_25 seg0_24 gate0 seg0_25 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_26 seg0_25 gate0 seg0_26 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_27 seg0_26 gate0 seg0_27 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_28 seg0_27 gate0 seg0_28 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_29 seg0_28 gate0 seg0_29 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_30 seg0_29 gate0 seg0_30 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_31 seg0_30 gate0 seg0_31 out sg13_lv_pmos w=0.15u l=4.845u ng=1
-xseg0_32 seg0_31 gate0 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
+xseg0_16 seg0_15 gate0 pz out sg13_lv_pmos w=0.15u l=4.845u ng=1
 xon0 gate0 trim0 vg_pz vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xonb0 gate0 trimb0 vg_pz vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff0 gate0 trim0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
