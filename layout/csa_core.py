@@ -30,6 +30,12 @@ GROUP_GAP = 2.6
 TAP_HEIGHT = 0.6
 TAP_Y = -2.8
 
+# counts
+CD_UNITS = 40
+COPIES = 36
+COPIES_PER_GROUP = 6
+TRIM_BITS = 5
+
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("csa_core")
@@ -71,9 +77,10 @@ def place(name, params, x, y, rotation=0):
     return cell
 
 
-def shapes_of(cell, layer, x, y):
+def shapes_of(cell, layer, x, y, rotation=0):
     region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
-    return sorted((polygon.bbox().to_dtype(layout.dbu).moved(x, y) for polygon in region.each()),
+    turn = db.DTrans(rotation, False, x, y)
+    return sorted((polygon.bbox().to_dtype(layout.dbu).transformed(turn) for polygon in region.each()),
                   key=lambda found: found.left)
 
 
@@ -195,6 +202,57 @@ def ringed_device(x, device):
     return end + GROUP_GAP, ring_top
 
 
+# level shift resistors
+
+SHIFT_UNIT = {"w": "1u", "l": "52u", "b": "0"}
+SHIFT_UNITS = 2
+SHIFT_PITCH = 2.0
+
+
+def shift_resistors(x, first, second):
+    # Live units lie between two dummies, every unit turned to run along the row.
+    # A dummy's far end is carried back over its own body on Metal2, so both of
+    # its ends sit on the second net.
+    start = x
+    x += 1.0 + ITEM_GAP + LEFT_REACH + 1.0
+    rows = SHIFT_UNITS + 2
+    length = float(SHIFT_UNIT["l"][:-1])
+    ends = []
+    for row in range(rows):
+        cell = place("rppd", SHIFT_UNIT, x + length + 0.61, row * SHIFT_PITCH, rotation=1)
+        near, far = shapes_of(cell, "m1", x + length + 0.61, row * SHIFT_PITCH, rotation=1)
+        ends.append((near, far))
+    right = ends[0][1].right + 1.0
+
+    # second net down the far ends
+    box("m1", ends[0][1].left, ends[0][1].bottom, ends[-1][1].right, ends[-1][1].top)
+    box("m1", ends[0][1].left, ends[0][1].center().y - 0.13, right, ends[0][1].center().y + 0.13)
+    via(right, ends[0][1].center().y, "m1", "m2")
+    drop_up(right, ends[0][1].center().y, second)
+
+    # first net down the near ends of the live units
+    live = ends[1:-1]
+    joint_x = live[0][0].left - 1.0
+    middle = (live[0][0].center().y + live[-1][0].center().y) / 2
+    box("m1", live[0][0].left, live[0][0].bottom, live[-1][0].right, live[-1][0].top)
+    box("m1", joint_x, middle - 0.13, live[0][0].right, middle + 0.13)
+    via(joint_x, middle, "m1", "m2")
+    drop_up(joint_x, middle, first)
+
+    # dummies
+    for near, far in (ends[0], ends[-1]):
+        via(near.center().x, near.center().y, "m1", "m2")
+        via(far.center().x, far.center().y, "m1", "m2")
+        wire("m2", near.center().x, near.center().y, far.center().x, far.center().y)
+
+    # substrate tie along the bottom
+    end = right + 0.5
+    tap_strip(start, end, TAP_Y, TAP_Y + TAP_HEIGHT, "ptap")
+    via(start + 0.5, TAP_Y + TAP_HEIGHT / 2, "m1", "m2")
+    drop_up(start + 0.5, TAP_Y + TAP_HEIGHT / 2, "vssa")
+    return end + GROUP_GAP, (rows - 1) * SHIFT_PITCH + 1.2
+
+
 # feedback and pole-zero array
 
 COLUMN = 1.0
@@ -203,6 +261,7 @@ SECTION = "5u"
 SEGMENT = "4.845u"
 TIE = 6.8
 TIE_BELOW = 1.3
+WELL_GAP = 2.3
 
 
 def chain(first, last, name, count):
@@ -216,7 +275,7 @@ def array_column(x, y, length):
     return (x + 0.15, y + 0.15), (x + 0.15, y + height - 0.15)
 
 
-def array_group(x, y, gate, length, chains, dummy_left=False, dummy_right=False):
+def array_group(x, y, gate, length, chains, dummy_left=False, dummy_right=False, tied_end=False):
     columns = []
     if dummy_left:
         columns.append(None)
@@ -246,9 +305,18 @@ def array_group(x, y, gate, length, chains, dummy_left=False, dummy_right=False)
         if index == 0:
             via(bottom[0], bottom[1], "m1", "m4")
             drop_down(bottom[0], bottom[1], nets[0])
-        if index == len(nets) - 2:
+        if index == len(nets) - 2 and index % 2 == 1:
             via(bottom[0], bottom[1], "m1", "m4")
             drop_down(bottom[0], bottom[1], nets[-1])
+            if tied_end:
+                via(bottom[0], y - TIE_BELOW, "m1", "m4")
+        elif index == len(nets) - 2:
+            # An odd chain ends at the top of its column, right above its first drop,
+            # so that end is carried on Metal2 to the tie column before the group.
+            via(upper[0], upper[1], "m1", "m2")
+            wire("m2", x - 0.3, upper[1], upper[0], upper[1])
+            via(x - 0.3, upper[1], "m2", "m4")
+            drop_down(x - 0.3, upper[1], nets[-1])
     last = first + (len(columns) - 1) * COLUMN
 
     # gate plate with a contact at each end that faces a gap
@@ -282,31 +350,37 @@ def dummy_gate(column_x, y, gate_poly, side):
     box("m1", centre - 0.13 + min(side, 0) * 0.4, middle - 0.13, centre + 0.13 + max(side, 0) * 0.4, middle + 0.13)
 
 
-def resistor_array(y):
-    segments = {bit: chain("out", "pz", f"seg{bit}", 2 ** (5 - bit)) for bit in range(5)}
-    copies = [chain("out", "pz", f"rpz{copy}", 4) for copy in range(1, 19)]
-    feedback = chain("in", "out", "rf", 4)
-    groups = [
-        ("gate0", SEGMENT, [segments[0]], True, False),
-        ("vg_rst", SECTION, copies[:6], False, False),
-        ("vg_rst", SECTION, copies[6:9] + [feedback] + copies[9:12], False, False),
-        ("vg_rst", SECTION, copies[12:], False, False),
-        ("gate1", SEGMENT, [segments[1]], False, False),
-        ("gate2", SEGMENT, [segments[2]], False, False),
-        ("gate3", SEGMENT, [segments[3]], False, False),
-        ("gate4", SEGMENT, [segments[4]], False, True),
-    ]
-
-    # well ties on out between the groups keep every section within 20 um of one
-    x = 0
-    for gate, length, chains, dummy_left, dummy_right in groups:
+def tied_well(x, y, groups):
+    start = x
+    for gate, length, chains, dummy_left, dummy_right, tied_end in groups:
         tap_strip(x, x + 0.6, y - TIE_BELOW + 0.3, y + TIE - 0.3, "ntap")
-        x = array_group(x + 0.6, y, gate, length, chains, dummy_left, dummy_right)
+        x = array_group(x + 0.6, y, gate, length, chains, dummy_left, dummy_right, tied_end)
     tap_strip(x, x + 0.6, y - TIE_BELOW + 0.3, y + TIE - 0.3, "ntap")
-    tap_strip(0, x + 0.6, y - TIE_BELOW - 0.3, y - TIE_BELOW + 0.3, "ntap")
-    tap_strip(0, x + 0.6, y + TIE - 0.3, y + TIE + 0.3, "ntap")
-    box("nwell", -0.3, y - TIE_BELOW - 0.54, x + 0.9, y + TIE + 0.54)
+    tap_strip(start, x + 0.6, y - TIE_BELOW - 0.3, y - TIE_BELOW + 0.3, "ntap")
+    tap_strip(start, x + 0.6, y + TIE - 0.3, y + TIE + 0.3, "ntap")
+    box("nwell", start - 0.3, y - TIE_BELOW - 0.54, x + 0.9, y + TIE + 0.54)
     return x + 0.9
+
+
+def resistor_array(y):
+    segments = {bit: chain("out", "pz", f"seg{bit}", 2 ** (TRIM_BITS - 1 - bit)) for bit in range(TRIM_BITS)}
+    copies = [chain("out", "pz", f"rpz{copy}", 4) for copy in range(1, COPIES + 1)]
+    feedback = chain("in", "out_s", "rf", 4)
+    half = COPIES // 2
+    left = [("gate0", SEGMENT, [segments[0]], True, False, False)] + [
+        ("vg_pz", SECTION, copies[first:min(first + COPIES_PER_GROUP, half)], False, False, False)
+        for first in range(0, half, COPIES_PER_GROUP)]
+    right = [
+        ("vg_pz", SECTION, copies[first:min(first + COPIES_PER_GROUP, COPIES)], False, False, False)
+        for first in range(half, COPIES, COPIES_PER_GROUP)] + [
+        (f"gate{bit}", SEGMENT, [segments[bit]], False, bit == TRIM_BITS - 1, False)
+        for bit in range(1, TRIM_BITS)]
+
+    # Rf stands in a well of its own on out_s between the copies' two wells on out.
+    # Ties between the groups keep every section within 20 um of one.
+    x = tied_well(0, y, left)
+    x = tied_well(x + WELL_GAP, y, [("vg_rst", SECTION, [feedback], False, False, True)])
+    return tied_well(x + WELL_GAP, y, right)
 
 
 # capacitors
@@ -314,6 +388,12 @@ def resistor_array(y):
 UNIT = "25.8u"
 UNIT_PLATE = 27.0
 UNIT_PITCH = 29.0
+
+# Cf in the centre of five rows of units, Cd around it and a dummy in each corner
+ARRAY_ROWS = 5
+ARRAY_COLUMNS = (CD_UNITS + 1 + 4) // ARRAY_ROWS
+if ARRAY_ROWS * ARRAY_COLUMNS != CD_UNITS + 5 or ARRAY_COLUMNS % 2 == 0:
+    raise SystemExit(f"{CD_UNITS} Cd units do not fill an odd number of columns of {ARRAY_ROWS}")
 
 
 def plate_tie(x, y, net):
@@ -334,10 +414,11 @@ def capacitor(x, y, size, top_net, bottom_net, ties=(5, 10)):
 
 def unit_array(x, y):
     kinds = {}
-    for i in range(5):
-        for j in range(5):
-            corner = i in (0, 4) and j in (0, 4)
-            kinds[i, j] = "dummy" if corner else "cf" if (i, j) == (2, 2) else "cd"
+    centre = (ARRAY_COLUMNS // 2, ARRAY_ROWS // 2)
+    for i in range(ARRAY_COLUMNS):
+        for j in range(ARRAY_ROWS):
+            corner = i in (0, ARRAY_COLUMNS - 1) and j in (0, ARRAY_ROWS - 1)
+            kinds[i, j] = "dummy" if corner else "cf" if (i, j) == centre else "cd"
             place("cmim", {"w": UNIT, "l": UNIT}, x + i * UNIT_PITCH + 0.6, y + j * UNIT_PITCH + 0.6)
     gap = UNIT_PITCH - UNIT_PLATE
     half = UNIT_PLATE / 2
@@ -367,12 +448,13 @@ def unit_array(x, y):
     plate_tie(x + 2 * UNIT_PITCH + 8.5, y, "out")
     via(x + UNIT_PITCH + 13.5, y + 0.3, "m4", "m5")
     drop_down(x + UNIT_PITCH + 13.5, y + 0.3, "pz")
-    centre_y = y + 2 * UNIT_PITCH + half
-    corridor = x + UNIT_PITCH + UNIT_PLATE + gap / 2
-    via(x + 2 * UNIT_PITCH + 0.3, centre_y, "m4", "m5")
-    wire("m4", corridor - WIRE / 2, centre_y, x + 2 * UNIT_PITCH + 0.3, centre_y)
+    centre_x = x + centre[0] * UNIT_PITCH
+    centre_y = y + centre[1] * UNIT_PITCH + half
+    corridor = centre_x - gap / 2
+    via(centre_x + 0.3, centre_y, "m4", "m5")
+    wire("m4", corridor - WIRE / 2, centre_y, centre_x + 0.3, centre_y)
     drop_down(corridor, centre_y, "in")
-    return x + 5 * UNIT_PITCH + 4.0
+    return x + ARRAY_COLUMNS * UNIT_PITCH + 4.0
 
 
 # devices of the row, as drain, gate, source
@@ -380,11 +462,11 @@ def unit_array(x, y):
 N, P = "nmos", "pmos"
 SWITCH = ("0.3u", "0.13u", 1)
 
-INPUT = (P, "390u", "0.6u", 39, "fold", "in", "vdda")
+INPUT = (P, "800u", "0.6u", 80, "fold", "in", "vdda")
 
 NMOS_ROW = [
-    (N, "0.5u", "0.5u", 1, "in", "frst", "out"),
-    (N, "1u", "0.13u", 1, "in", "pre", "vref1"),
+    (N, "0.5u", "0.5u", 1, "in", "frst", "out_s"),
+    (N, "1u", "0.13u", 1, "in", "pre", "vrep"),
     (N, "40u", "0.3u", 8, "load", "vcn_f", "fold"),
     (N, "78u", "2.5u", 13, "fold", "vbn_f", "fsink"),
     (N, "160u", "0.13u", 32, "fsink", "pdb", "vssa"),
@@ -406,11 +488,11 @@ NMOS_ROW = [
     (N, *SWITCH, "vcn", "pd", "vssa"),
     (N, *SWITCH, "vbq", "pd", "vssa"),
     ("rppd", "0.5u", "3.5u", "cz", "out"),
-] + [(N, *SWITCH, f"gate{bit}", f"trim{bit}", "vg_rst") for bit in range(5)]
+] + [(N, *SWITCH, f"gate{bit}", f"trim{bit}", "vg_pz") for bit in range(TRIM_BITS)]
 
 PMOS_ROW = [
-    (P, "1u", "0.5u", 1, "in", "frstb", "out"),
-    (P, "2u", "0.13u", 1, "in", "preb", "vref1"),
+    (P, "1u", "0.5u", 1, "in", "frstb", "out_s"),
+    (P, "2u", "0.13u", 1, "in", "preb", "vrep"),
     (P, "48u", "1.5u", 8, "load", "load", "vdda"),
     (P, "48u", "1.5u", 8, "mid", "load", "vdda"),
     (P, "16u", "0.3u", 4, "out", "mid", "vdda"),
@@ -424,8 +506,12 @@ PMOS_ROW = [
     (P, "1u", "1u", 1, "vbq", "ibp", "vdda"),
     (P, "1u", "0.13u", 1, "vbn", "frstb", "vbn_f"),
     (P, "1u", "0.13u", 1, "vcn", "frstb", "vcn_f"),
-] + [device for bit in range(5) for device in (
-    (P, *SWITCH, f"gate{bit}", f"trimb{bit}", "vg_rst"),
+    (P, "20u", "0.13u", 4, "rsh", "pd", "vdda"),
+    (P, "40u", "1u", 4, "ibs", "ibs", "rsh"),
+    (P, "40u", "1u", 4, "out_s", "ibs", "rsh"),
+    (P, *SWITCH, "ibs", "pdb", "vdda"),
+] + [device for bit in range(TRIM_BITS) for device in (
+    (P, *SWITCH, f"gate{bit}", f"trimb{bit}", "vg_pz"),
     (P, *SWITCH, f"gate{bit}", f"trim{bit}", "vdda"))]
 
 FILTERS = [
@@ -443,12 +529,14 @@ UPPER_CAPACITORS = [(10, 70, "vbn_f", "vssa", (63.2, 67.2)),
                     (85.2, 70, "vbn_f", "vssa", (57.2, 61.2))]
 UPPER_ROW = 71.2 + 6.0
 
-PORTS = ["vdda", "vssa", "in", "out", "pz", "ibp", "vref1", "vg_rst",
+PORTS = ["vdda", "vssa", "in", "out", "pz", "ibp", "ibs", "vrep", "vg_rst", "vg_pz",
          "trim4", "trim3", "trim2", "trim1", "trim0", "trimb4", "trimb3", "trimb2", "trimb1", "trimb0",
          "pd", "pdb", "pre", "preb", "frst", "frstb"]
-# in runs between the supplies, away from out and pz
-UPPER_NETS = ["out", "vssa", "in", "vdda", "pz", "vg_rst", "gate0", "gate1", "gate2", "gate3", "gate4",
-              "vbn_f", "vcn_f", "mid", "cz", "qfg"]
+LABELLED = ["out_s"]
+# In runs between the supplies, away from out, out_s and pz. The pz track lies
+# above it, so that the drops of the copies never cross it.
+UPPER_NETS = ["out_s", "out", "pz", "vssa", "in", "vdda", "vg_pz", "vg_rst", "gate0", "gate1", "gate2", "gate3",
+              "gate4", "vbn_f", "vcn_f", "mid", "cz", "qfg"]
 
 
 # row
@@ -456,11 +544,12 @@ UPPER_NETS = ["out", "vssa", "in", "vdda", "pz", "vg_rst", "gate0", "gate1", "ga
 x, ring_top = ringed_device(0, INPUT)
 x, nmos_top = row_group(x, "ptap", "vssa", NMOS_ROW)
 x, pmos_top = row_group(x, "ntap", "vdda", PMOS_ROW)
+x, shift_top = shift_resistors(x, "out_s", "out")
 filter_top = 0
 for body, device in FILTERS:
     x, height = row_group(x, "ntap", body, [device])
     filter_top = max(filter_top, height)
-row_top = max(ring_top, nmos_top, pmos_top, filter_top)
+row_top = max(ring_top, nmos_top, pmos_top, shift_top, filter_top)
 
 # channel
 nets = sorted({drop[3] for drop in drops} | set(PORTS) | {"pz"})
@@ -494,8 +583,9 @@ for net, (low, high) in reach.items():
     if net in PORTS:
         low = channel_left
     wire("m3", low - 0.19, track[net], high + 0.19, track[net])
-for net in PORTS:
-    top.shapes(layout.layer(*LAYERS["m3_label"])).insert(db.DText(net, db.DTrans(channel_left + 0.3, track[net])))
+for net in PORTS + LABELLED:
+    label_x = channel_left + 0.3 if net in PORTS else reach[net][0]
+    top.shapes(layout.layer(*LAYERS["m3_label"])).insert(db.DText(net, db.DTrans(label_x, track[net])))
 
 top.flatten(True)
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
