@@ -467,7 +467,6 @@ INPUT = (P, "800u", "0.6u", 80, "fold", "in", "vdda")
 NMOS_ROW = [
     (N, "0.5u", "0.5u", 1, "in", "frst", "out_s"),
     (N, "1u", "0.13u", 1, "in", "pre", "vrep"),
-    (N, "40u", "0.3u", 8, "load", "vcn_f", "fold"),
     (N, "78u", "2.5u", 13, "fold", "vbn_f", "fsink"),
     (N, "160u", "0.13u", 32, "fsink", "pdb", "vssa"),
     (N, "4u", "2.5u", 1, "mid", "vbn_f", "fmid"),
@@ -488,15 +487,18 @@ NMOS_ROW = [
     (N, *SWITCH, "vcn", "pd", "vssa"),
     (N, *SWITCH, "vbq", "pd", "vssa"),
     ("rppd", "0.5u", "3.5u", "cz", "out"),
-] + [(N, *SWITCH, f"gate{bit}", f"trim{bit}", "vg_pz") for bit in range(TRIM_BITS)]
+] + [(N, *SWITCH, f"gate{bit}", f"trim{bit}", "vg_pz") for bit in range(TRIM_BITS)] + [
+    # cascode last, next to the load diode at the start of the PMOS row
+    (N, "40u", "0.3u", 8, "load", "vcn_f", "fold"),
+]
 
 PMOS_ROW = [
-    (P, "1u", "0.5u", 1, "in", "frstb", "out_s"),
-    (P, "2u", "0.13u", 1, "in", "preb", "vrep"),
     (P, "48u", "1.5u", 8, "load", "load", "vdda"),
     (P, "48u", "1.5u", 8, "mid", "load", "vdda"),
-    (P, "16u", "0.3u", 4, "out", "mid", "vdda"),
     (P, *SWITCH, "load", "pdb", "vdda"),
+    (P, "1u", "0.5u", 1, "in", "frstb", "out_s"),
+    (P, "2u", "0.13u", 1, "in", "preb", "vrep"),
+    (P, "16u", "0.3u", 4, "out", "mid", "vdda"),
     (P, *SWITCH, "mid", "pdb", "vdda"),
     (P, *SWITCH, "ibp", "pdb", "vdda"),
     (P, "4u", "0.13u", 1, "rtop", "pd", "vdda"),
