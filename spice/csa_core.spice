@@ -12,7 +12,7 @@ xfb1 fb1 pdb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 * reference chain's noise out of the fold node. The bypass is held through the
 * fast reset, since the filter cap charges from the 10 uA diode.
 xvbn_filt vbn vssa vbn_f vbn_f sg13_lv_pmos w=0.15u l=40u ng=1     ; about 15 Mohm, corner under 1 kHz
-xvbn_c1 vbn_f vssa cap_cmim w=70u l=70u                          ; 7.4 pF each, filter noise 64 to 38 e at tt with four
+xvbn_c1 vbn_f vssa cap_cmim w=70u l=70u                          ; 7.4 pF each, four for the sink gate noise
 xvbn_c2 vbn_f vssa cap_cmim w=70u l=70u
 xvbn_c3 vbn_f vssa cap_cmim w=70u l=70u
 xvbn_c4 vbn_f vssa cap_cmim w=70u l=70u
