@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, by reading and hand calculation only, and again after the whole channel ran on the schematic, when the landed netlists, benches and noise contributions were read and cases of the review's own were run outside CI. The table keeps each case that held, its severity, the fix taken into the design, and the bench or test that covers it. Severity is high where a row of the specification fails, medium where a corner or a mode change is at risk.
+The plan was reviewed before design work, by reading and hand calculation only, again after the whole channel ran on the schematic, and a third time after the drawn core, the model, the logic and the first noise rework had landed. The second and third reviews read the landed netlists, benches and noise contributions and ran cases of their own outside CI. Rows 21 to 30 come from the third review. The table keeps each case that held, its severity, the fix taken into the design, and the bench or test that covers it. Severity is high where a row of the specification fails, medium where a corner or a mode change is at risk.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ The plan was reviewed before design work, by reading and hand calculation only, 
    * - 18
      - The headroom row holds the input device in moderate inversion, because the DC feedback holds the CSA output at the level of ``in``. The input device alone gives 322 e at tt (the same run), and about 305 e at its best size under this row (the input-device study in crest-shaper architecture, section Noise).
      - high
-     - Not fixable under the row. The floor analysis (Noise floor) gives 323 e at tt and 373 e at ff_hot for the best input device with the leakage and a lumped Rf alone. A level shift of 0.15 V would leave ``vref1`` 111 mV above the first shaper amplifier's common-mode limit at ff with 85 C and 1.08 V, so it is not built. ENC stays on the pending list.
+     - Not fixable under the row. The floor analysis (Noise floor) gives 323 e at tt and 373 e at ff_hot for the best input device with the leakage and a lumped Rf alone. A level shift of 0.15 V was taken to leave ``vref1`` 111 mV above the first shaper amplifier's common-mode limit at ff with 85 C and 1.08 V, so it was not built then. Row 21 builds a shift in Rf's return alone.
      - ``noise`` contributions in its log at every corner
    * - 19
      - Excess noise around the input device: CSA sink 162 e, sink gate filter 73 e, mirror branch 83, 80 and 58 e, ``vref2`` DC path 63 e and ``vref1`` filter 49 e at tt (the same run).
@@ -112,3 +112,53 @@ The plan was reviewed before design work, by reading and hand calculation only, 
      - high
      - The second biquad is at half its impedance and both amplifier pairs are larger and run at more current (Noise attempts 8 and 9). The first biquad is fixed by Cd through rd and the pole set, and rd, r2 and r3 still give 161 e at tt.
      - ``noise`` contributions in its log at every corner
+   * - 21
+     - The level shift in the DC feedback was set aside because ``vref1`` was taken to rise with ``in``, 111 mV above the first shaper amplifier's common-mode limit. Only ``in`` has to rise.
+     - high
+     - Rf returns to ``out_s``, a copy of the CSA output shifted up by 87 mV (10 uA through two rppd units). The CSA output, the Rpz copies, ``pz``, ``vref1`` and the shaper keep the output level. The input device is 800/0.45 um at a VSG near 0.37 V at ff_hot (Noise floor, Noise attempts 11 and 15 in Design failures).
+     - ``noise`` at every corner, ``make noise-floor``
+   * - 22
+     - ``out_s`` carries the whole signal above ``in``. At ff_hot and 200 fC it sits 244 mV above ``in`` with the plan's drop, so the PMOS that feeds it leaves saturation unless the input device keeps a VSG near 0.365 V.
+     - high
+     - The input device is sized so that ``out_s`` keeps 120 mV or more below vdda at 200 fC, and the shift keeps the CSA output's own headroom row. The ``csa`` testbench prints both headrooms.
+     - ``csa`` headroom_mv (row csa_headroom) and return_headroom_mv at every corner, 2 and 20 pF
+   * - 23
+     - The ``vref2`` DC divider hung on ``vrep``, so a shift of ``in`` would lift ``vref2`` by three quarters of it and the baseline by about 0.47 V.
+     - high
+     - The bias block drops the ``in``-level replica by the same shift into ``vrep_out``, through the same pair of rppd units at the same 10 uA. ``vref1`` and the top of the ``vref2`` divider take ``vrep_out``. The ``in`` precharge takes ``vrep``.
+     - ``channel`` baseline, function and wake rows, ``linearity`` at every corner
+   * - 24
+     - A replica for the copies' gates fed through the ``vref1`` filter or a shifter would move the copies' VSG by about 0.1 V with its 190 nA.
+     - high
+     - The copies' gate ``vg_pz`` comes from its own 60-section replica on ``vrep_out`` with its own 190 nA sink, matched to the ``vg_rst`` generator. Its current passes the replica's shifter units (about 2 mV), never a filter. At ss_cold ``vg_pz`` sits about 55 mV above vssa, where its sink leaves saturation, and a copy's VSG is 10 to 15 mV below Rf's. That is the limit that rules out a larger shift (Noise floor).
+     - ``csa`` vsg_rf_mv and vsg_copy_mv, ``channel`` undershoot at every corner, ``trim``
+   * - 25
+     - A larger input device raises the charge loop's crossover, about 51 degrees at ff_hot and 2 pF with the landed Miller capacitor for a 2000/0.3 um device.
+     - high
+     - The built device (800/0.45 um) raises the input transconductance far less, and its gate capacitance lowers the feedback factor, so the compensation is kept. The sink's degeneration raises its output impedance at the fold node. The margin is checked at ff_hot and 2 pF and at ss_cold and 20 pF on the schematic before the core was redrawn.
+     - ``csa`` row csa_phase_margin at every corner, 2 and 20 pF, extracted
+   * - 26
+     - A first biquad at half impedance with an unchanged capacitor on the amplifier's inverting input raises the loop's feedback factor from 0.22 to 0.31, about 58 degrees on fast devices at -20 C.
+     - high
+     - c1 and c2 are doubled, the inverting-input capacitor is two 74 um units and the output loads are 60 um, which holds the first amplifier's bandwidth row and gives 65 degrees on fast devices at -20 C (Noise attempts 12).
+     - rows first_biquad_phase_margin and first_biquad_phase_margin_fast_cold
+   * - 27
+     - 10 mV of 100 kHz ripple on vdda gives 104 mV at ``out`` with the detector returned to vssa and 8 mV with it returned to vdda (tt, extracted core), because the input device's source is vdda and ``vbl`` and ``vref1`` follow vdda.
+     - medium
+     - The datasheet states that the detector's AC return must go to vdda. The ``supply`` testbench prints the ripple at 100 kHz and 1 MHz for both returns at every corner, as stretch rows with no limit. A row with a limit comes with a circuit that improves the figure.
+     - ``supply`` at every corner
+   * - 28
+     - The drawn core's locked phase-margin row was listed as a fault of signoff, although signoff fails it as documented because its testbench also simulates ``bias`` and ``shaper_amp``, which have no layout.
+     - medium
+     - The row stands on the pending list as not met until those blocks are drawn, with the figure of the extracted core.
+     - the pending list
+   * - 29
+     - CI took 1788 s on 8 cores, at its 30 minute aim, set by the serial ``short_powerdown`` deck at ss_cold (about 15 minutes).
+     - medium
+     - The deck runs its six cases in three parts of two cases each, which signoff runs side by side through a swept parameter, with no case dropped.
+     - CI wall time in the README
+   * - 30
+     - The class-AB output of the shaper amplifiers is nominal, because gate tunnelling moves a quasi-floating gate held only by a cut-off device, so the helpers run at a tenth of the diode current and deliver 1.9 to 4.0 times the quiescent current.
+     - medium
+     - Left for the shaper amplifier rework, which needs a large resistor that leaks above the tunnelling current. The ratios stay printed.
+     - ``shaper_amp`` source and sink ratios
