@@ -1,15 +1,15 @@
 # crest-shaper
 
-crest-shaper is one readout channel for n-in-p silicon strips, a hard macro on the 1.2 V sg13_lv devices of IHP SG13G2. A folded-cascode charge-sensitive amplifier integrates the electron signal on a 1 pF MIM capacitor. A CR differentiator with a replica pole-zero resistor removes the amplifier's decay, and two multiple-feedback biquads place the four complex poles of a semi-Gaussian shaper. The output is a positive pulse of about 2.5 mV/fC on a baseline near 0.37 V, designed to peak near 485 ns at tt (the measured figures are under Results). A wake-up sequencer, clocked by the bench clock, brings the channel out of power-down.
+crest-shaper is one readout channel for n-in-p silicon strips, a hard macro on the 1.2 V sg13_lv devices of IHP SG13G2. A folded-cascode charge-sensitive amplifier integrates the electron signal on a 1 pF MIM capacitor. Its reset resistor Rf returns to a copy of the amplifier's output shifted up by 87 mV, so the input sits that much higher and the input device runs at a smaller VSG. A CR differentiator with a replica pole-zero resistor removes the amplifier's decay, and two multiple-feedback biquads place the four complex poles of a semi-Gaussian shaper. The output is a positive pulse of about 2.5 mV/fC on a baseline near 0.37 V, designed to peak near 485 ns at tt (the measured figures are under Results). A wake-up sequencer, clocked by the bench clock, brings the channel out of power-down.
 
 ```
-                Cf 1 pF | Rf (triode PMOS) | fast reset
-             +--------------------------------+
-             |                                |
- in o--------+--[ csa_core ]------------------+--+-- Cd 40 pF --+-- rd --[ biquad 1 ]--[ biquad 2 ]--o out
- 10 pF, 1 nA                                     +-- Rpz -------+          vref1          vref2
-                                                 36 copies of Rf + 5 trim segments, trim[4:0]
- ibias o--[ bias: mirrors, vref1 replica, baseline reference, vg_rst, power-down switches ]
+                Cf 1 pF | Rf (triode PMOS) to out_s | fast reset
+             +------------------------------------------+
+             |                          out_s = out + 87 mV
+ in o--------+--[ csa_core ]-------------------+--+-- Cd 40 pF --+-- rd --[ biquad 1 ]--[ biquad 2 ]--o out
+ 10 pF, 1 nA                                      +-- Rpz -------+          vref1          vref2
+                                                  36 copies of Rf + 5 trim segments, trim[4:0]
+ ibias o--[ bias: mirrors, in-level replica vrep, shifted replica vrep_out, vref1, vbl, vg_rst, vg_pz, power-down ]
  pd, clk, rst_n o--[ wake_sequencer ]--[ kit gates ]--> precharge, fast_reset, ready
 ```
 
@@ -84,10 +84,10 @@ The project needs the `signoff` command of this machine, which judges every benc
 | Block | File | Contents |
 |---|---|---|
 | `crest_channel` | spice/crest_channel.spice | top level, kit gates on `pd`, `rst_n` and the sequencer outputs, wire loads |
-| `csa_core` | spice/csa_core.spice, layout/csa_core.py | folded-cascode CSA, Cf, Rf, fast reset, `in` precharge, class-AB output, Cd, Rpz replicas and trim, drawn |
+| `csa_core` | spice/csa_core.spice, layout/csa_core.py | folded-cascode CSA with a degenerated sink, Cf, Rf and its level shift `out_s`, fast reset, `in` precharge, class-AB output, Cd, Rpz replicas and trim, drawn |
 | `shaper` | spice/shaper.spice | rd, both MFB biquads of rppd and cap_cmim, output filter, `vref2` on a capacitive divider from `vref1` that precharge clears |
 | `shaper_amp` | spice/shaper_amp.spice | symmetric current-mirror OTA with starved (gain-boosted) diode loads, class-A mirrored output and quasi-floating-gate class-AB helpers, uncompensated |
-| `bias` | spice/bias.spice | mirrors from the 10 uA bench current, `vref1` replica and filter, baseline reference `vbl`, `vg_rst` |
+| `bias` | spice/bias.spice | mirrors from the 10 uA bench current, the input-device replica `vrep` and its shifted copy `vrep_out`, the `vref1` filter, baseline reference `vbl`, the gate replicas `vg_rst` (Rf) and `vg_pz` (copies) |
 | `wake_sequencer` | rtl/wake_sequencer.sv | counter on the bench clock, run in ngspice through d_cosim and Verilator (rtl/wake_sequencer_cosim.sv), routed with the stock flow (flow/) |
 | `crest_model` | rtl/crest_model.sv | real-number model of the channel: charge gain and Rf x Cf, trimmed pole-zero network, CR pole, both biquads, output RC, baseline, wake-up, noise densities and ENC |
 
@@ -144,7 +144,7 @@ The AC figures were checked at tt against a transient of 80 us with a real 10 mV
 
 ## Wake-up
 
-After `pd` falls, the sequencer synchronises it and counts the bench clock. `precharge` ties `in` to `vref1` until 2.0 us after the release, and the two capacitors of the `vref2` divider are held shorted across their own plates and parted until then. `fast_reset` shorts Cf until 4.0 us, and the reference filter bypass and the quasi-floating-gate precharge are held with it. `ready` rises at 6.0 us. `pd` and `rst_n` assert `precharge` and `fast_reset` and clear `ready` through kit gates, with or without a clock.
+After `pd` falls, the sequencer synchronises it and counts the bench clock. `precharge` ties `in` to the input-device replica `vrep` until 2.0 us after the release, and the two capacitors of the `vref2` divider are held shorted across their own plates and parted until then. `fast_reset` shorts Rf (from `in` to `out_s`) until 4.0 us, which leaves Cf holding the shift, and the reference filter bypass and the quasi-floating-gate precharge are held with it. `ready` rises at 6.0 us. `pd` and `rst_n` assert `precharge` and `fast_reset` and clear `ready` through kit gates, with or without a clock.
 
 A power-down of any length restarts the sequence, including one shorter than a clock period, because the sequencer clears asynchronously on `pd`. Every capacitor that holds a reference is redefined during the sequence, so the wake figures hold after a short power-down as after a long one (`short_powerdown` bench).
 
