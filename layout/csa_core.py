@@ -60,6 +60,20 @@ def via(x, y, lower, upper):
         square(CUTS[level], x, y, CUT)
 
 
+def via_array(x0, y0, x1, y1, lower, upper, pitch=0.48, margin=0.1):
+    first, last = METALS.index(lower), METALS.index(upper)
+    for level in range(first, last + 1):
+        box(METALS[level], x0, y0, x1, y1)
+    columns = int((x1 - x0 - 2 * margin - CUT) // pitch) + 1
+    rows = int((y1 - y0 - 2 * margin - CUT) // pitch) + 1
+    left = (x0 + x1) / 2 - (columns - 1) * pitch / 2
+    bottom = (y0 + y1) / 2 - (rows - 1) * pitch / 2
+    for column in range(columns):
+        for row in range(rows):
+            for level in range(first, last):
+                square(CUTS[level], round(left + column * pitch, 3), round(bottom + row * pitch, 3), CUT)
+
+
 def wire(layer, x0, y0, x1, y1, width=WIRE):
     half = width / 2
     if x0 == x1:
@@ -92,6 +106,10 @@ def drop_down(x, y, net):
     drops.append(("above", x, y, net))
 
 
+def wide_drop(x, y, net, width):
+    drops.append(("wide", x, y, net, width))
+
+
 def tap_strip(x0, x1, y0, y1, kind):
     box("activ", x0, y0, x1, y1)
     if kind == "ptap":
@@ -111,12 +129,14 @@ def tap_strip(x0, x1, y0, y1, kind):
 
 # transistor row
 
-def mos(x, kind, w, l, ng, drain, gate, source):
+def mos(x, kind, w, l, ng, drain, gate, source, drain_bar=None, source_bar=None):
     cell = place(kind, {"w": w, "l": l, "ng": str(ng)}, x, 0)
     strips = shapes_of(cell, "m1", x, 0)
     active = cell.dbbox_per_layer(layout.layer(*LAYERS["activ"])).moved(x, 0)
     poly = cell.dbbox_per_layer(layout.layer(*LAYERS["poly"])).moved(x, 0)
     centre = [(strip.left + strip.right) / 2 for strip in strips]
+    drains = strips[1::2]
+    sources = strips[0::2]
 
     # gate bar and contact
     gate_y = poly.top + 0.26
@@ -125,24 +145,37 @@ def mos(x, kind, w, l, ng, drain, gate, source):
     via(centre[0], gate_y, "m1", "m2")
     drop_up(centre[0], gate_y, gate)
 
-    # drain bar over the top
-    drain_y = poly.top + 0.83
-    drain_x = active.right + 0.65
-    for strip in strips[1::2]:
-        box("m1", strip.left, strip.top - 0.01, strip.right, drain_y)
-    box("m1", strips[1].left, drain_y - 0.13, drain_x, drain_y + 0.13)
-    via(drain_x, drain_y, "m1", "m2")
-    drop_up(drain_x, drain_y, drain)
+    # A wide bar given by the caller is left for it to wire, so it gets no drop.
+    if drain_bar:
+        for strip in drains:
+            box("m1", strip.left, strip.top - 0.01, strip.right, drain_bar[1])
+        box("m1", drains[0].left, drain_bar[0], drains[-1].right, drain_bar[1])
+        right, height = active.right, drain_bar[1]
+    else:
+        drain_y = poly.top + 0.83
+        drain_x = active.right + 0.65
+        for strip in drains:
+            box("m1", strip.left, strip.top - 0.01, strip.right, drain_y)
+        box("m1", drains[0].left, drain_y - 0.13, drain_x, drain_y + 0.13)
+        via(drain_x, drain_y, "m1", "m2")
+        drop_up(drain_x, drain_y, drain)
+        right, height = drain_x + PAD / 2, drain_y + PAD / 2
 
     # source bar underneath
-    source_y = poly.bottom - 0.83
-    source_x = active.left - 0.75
-    for strip in strips[0::2]:
-        box("m1", strip.left, source_y, strip.right, strip.bottom + 0.01)
-    box("m1", source_x, source_y - 0.13, strips[-1 if ng % 2 == 0 else -2].right, source_y + 0.13)
-    via(source_x, source_y, "m1", "m2")
-    drop_up(source_x, source_y, source)
-    return drain_x + PAD / 2, drain_y + PAD / 2, active.top
+    last = strips[-1 if ng % 2 == 0 else -2]
+    if source_bar:
+        for strip in sources:
+            box("m1", strip.left, source_bar[0], strip.right, strip.bottom + 0.01)
+        box("m1", sources[0].left, source_bar[0], last.right, source_bar[1])
+    else:
+        source_y = poly.bottom - 0.83
+        source_x = active.left - 0.75
+        for strip in sources:
+            box("m1", strip.left, source_y, strip.right, strip.bottom + 0.01)
+        box("m1", source_x, source_y - 0.13, last.right, source_y + 0.13)
+        via(source_x, source_y, "m1", "m2")
+        drop_up(source_x, source_y, source)
+    return right, height, active.top
 
 
 def resistor(x, w, l, first, second):
@@ -158,6 +191,58 @@ def resistor(x, w, l, first, second):
     return high.center().x + PAD / 2, high.top, 0
 
 
+def lying_resistor(x, w, l, first, second):
+    length = float(l[:-1])
+    origin = x + length + 0.43
+    cell = place("rppd", {"w": w, "l": l, "b": "0"}, origin, 0, rotation=1)
+    near, far = shapes_of(cell, "m1", origin, 0, rotation=1)
+    via(near.center().x, near.center().y, "m1", "m2")
+    drop_up(near.center().x, near.center().y, first)
+    via(far.center().x, far.center().y, "m1", "m2")
+    drop_up(far.center().x, far.center().y, second)
+    return origin + 0.61, far.top, 0
+
+
+# sink, its degeneration and the foot switch
+
+SINK = ("78u", "2.5u", 13, "fold", "vbn_f")
+SINK_DEGENERATION = {"w": "24u", "l": "10u", "b": "0"}
+FOOT = ("160u", "0.13u", 32, "pdb")
+SINK_SOURCE_BAR = (-1.9, -0.4)
+FOOT_DRAIN_BAR = (10.13, 11.2)
+VSSA_DROP = 3.0
+
+
+def sink_stack(x):
+    # The sink's 850 uA runs on Metal1 bars with Metal2 to Metal4 stacked over them
+    # and on via arrays, because every ohm here adds to the 115 ohm and a 0.26 um
+    # bar or a single via would carry more than the kit allows.
+    sink_pad, sink_top, active_top = mos(x, "nmos", *SINK, None, source_bar=SINK_SOURCE_BAR)
+
+    # degeneration resistor upright, its heads widened to the bars
+    resistor_x = sink_pad + 0.31
+    cell = place("rppd", SINK_DEGENERATION, resistor_x, 0)
+    low, high = sorted(shapes_of(cell, "m1", resistor_x, 0), key=lambda found: found.bottom)
+    box("m1", low.left, SINK_SOURCE_BAR[0], low.right, low.top)
+    box("m1", high.left, high.bottom, high.right, FOOT_DRAIN_BAR[1])
+    via_array(x + 0.07, SINK_SOURCE_BAR[0], low.right, SINK_SOURCE_BAR[1], "m1", "m4")
+
+    # foot switch, its drain bar level with the resistor's upper head
+    foot_x = high.right + 0.62 + VSSA_DROP + 0.4
+    foot_right, _, _ = mos(foot_x, "nmos", *FOOT[:3], "fsink", FOOT[3], None,
+                           drain_bar=FOOT_DRAIN_BAR, source_bar=SINK_SOURCE_BAR)
+    via_array(high.left, FOOT_DRAIN_BAR[0], high.right, FOOT_DRAIN_BAR[1], "m1", "m4")
+    via_array(foot_x + 0.6, FOOT_DRAIN_BAR[0], foot_right - 0.07, FOOT_DRAIN_BAR[1], "m1", "m4")
+    for layer in ("m1", "m3", "m4"):
+        box(layer, high.left, FOOT_DRAIN_BAR[0], foot_right - 0.07, FOOT_DRAIN_BAR[1])
+
+    # foot switch source to vssa
+    drop_left = foot_x - 0.4 - VSSA_DROP
+    via_array(drop_left, SINK_SOURCE_BAR[0], foot_right - 0.07, SINK_SOURCE_BAR[1], "m1", "m2")
+    wide_drop(drop_left + VSSA_DROP / 2, SINK_SOURCE_BAR[0], "vssa", VSSA_DROP)
+    return foot_right, max(sink_top, FOOT_DRAIN_BAR[1]), active_top
+
+
 # Every item reaches 0.94 um left of its origin, its source or lower drop.
 LEFT_REACH = 0.94
 
@@ -169,6 +254,10 @@ def row_group(x, kind, net, devices):
     for device in devices:
         if device[0] == "rppd":
             right, height, active = resistor(x, *device[1:])
+        elif device[0] == "lying":
+            right, height, active = lying_resistor(x, *device[1:])
+        elif device[0] == "stack":
+            right, height, active = sink_stack(x)
         else:
             right, height, active = mos(x, *device)
         x = right + ITEM_GAP + LEFT_REACH
@@ -204,7 +293,7 @@ def ringed_device(x, device):
 
 # level shift resistors
 
-SHIFT_UNIT = {"w": "1u", "l": "52u", "b": "0"}
+SHIFT_UNIT = {"w": "1u", "l": "63u", "b": "0"}
 SHIFT_UNITS = 2
 SHIFT_PITCH = 2.0
 
@@ -462,20 +551,21 @@ def unit_array(x, y):
 N, P = "nmos", "pmos"
 SWITCH = ("0.3u", "0.13u", 1)
 
-INPUT = (P, "800u", "0.6u", 80, "fold", "in", "vdda")
+INPUT = (P, "800u", "0.45u", 80, "fold", "in", "vdda")
 
 NMOS_ROW = [
     (N, "0.5u", "0.5u", 1, "in", "frst", "out_s"),
     (N, "1u", "0.13u", 1, "in", "pre", "vrep"),
-    (N, "78u", "2.5u", 13, "fold", "vbn_f", "fsink"),
-    (N, "160u", "0.13u", 32, "fsink", "pdb", "vssa"),
-    (N, "4u", "2.5u", 1, "mid", "vbn_f", "fmid"),
+    ("stack",),
+    (N, "4u", "2.5u", 1, "mid", "vbn_f", "dmsink"),
+    ("lying", "2u", "16.4u", "dmsink", "fmid"),
     (N, "4u", "0.13u", 1, "fmid", "pdb", "vssa"),
     (N, "3u", "0.5u", 1, "out", "qfg", "fout"),
     (N, "4u", "0.13u", 1, "fout", "pdb", "vssa"),
     (N, "0.15u", "10u", 1, "qfg", "vcn", "vbq"),
     (N, *SWITCH, "qfg", "frst", "vbq"),
-    (N, "1.2u", "2.5u", 1, "vbn", "vbn", "fb1"),
+    (N, "1.2u", "2.5u", 1, "vbn", "vbn", "dbn1"),
+    ("lying", "1u", "36u", "dbn1", "fb1"),
     (N, *SWITCH, "fb1", "pdb", "vssa"),
     (N, "1u", "0.13u", 1, "vbn", "frst", "vbn_f"),
     (N, "0.7u", "4u", 1, "vcn", "vcn", "fb2"),
@@ -530,6 +620,11 @@ LOWER_CAPACITORS = [(0, 70, "vcn_f", "vssa", (5, 10)),
 UPPER_CAPACITORS = [(10, 70, "vbn_f", "vssa", (63.2, 67.2)),
                     (85.2, 70, "vbn_f", "vssa", (57.2, 61.2))]
 UPPER_ROW = 71.2 + 6.0
+# Two more vbn_f capacitors stand over the Rpz row and reach the channel down the
+# gap between that row and the unit array.
+SPARE_CAPACITORS = [(-2 * 71.2 - 5.0, 70, "vbn_f", "vssa", (5, 10)),
+                    (-71.2 - 2.0, 70, "vbn_f", "vssa", (5, 10))]
+GAP_TRACKS = {"vbn_f": 1.2, "vssa": 2.4}
 
 PORTS = ["vdda", "vssa", "in", "out", "pz", "ibp", "ibs", "vrep", "vg_rst", "vg_pz",
          "trim4", "trim3", "trim2", "trim1", "trim0", "trimb4", "trimb3", "trimb2", "trimb1", "trimb0",
@@ -539,6 +634,7 @@ LABELLED = ["out_s"]
 # above it, so that the drops of the copies never cross it.
 UPPER_NETS = ["out_s", "out", "pz", "vssa", "in", "vdda", "vg_pz", "vg_rst", "gate0", "gate1", "gate2", "gate3",
               "gate4", "vbn_f", "vcn_f", "mid", "cz", "qfg"]
+TRACK_WIDTH = {"vssa": 3.0}
 
 
 # row
@@ -557,12 +653,27 @@ row_top = max(ring_top, nmos_top, pmos_top, shift_top, filter_top)
 nets = sorted({drop[3] for drop in drops} | set(PORTS) | {"pz"})
 order = [net for net in UPPER_NETS if net in nets] + [net for net in nets if net not in UPPER_NETS]
 channel_bottom = row_top + 2.0
-track = {net: channel_bottom + (len(order) - 1 - index) * TRACK_PITCH for index, net in enumerate(order)}
-channel_top = channel_bottom + len(order) * TRACK_PITCH
+track = {}
+edge = channel_bottom - WIRE / 2
+for net in reversed(order):
+    width = TRACK_WIDTH.get(net, WIRE)
+    track[net] = edge + width / 2
+    edge += width + TRACK_PITCH - WIRE
+channel_top = edge + WIRE / 2
 upper = channel_top + 2.0
 
 # upper tier
 x = resistor_array(upper + 1.84)
+spare_y = upper + 3.0 + UPPER_ROW
+for offset, size, top_net, bottom_net, ties in SPARE_CAPACITORS:
+    # their ties run along Metal4 to the gap instead of straight down
+    count = len(drops)
+    capacitor(x + offset, spare_y, size, top_net, bottom_net, ties)
+    del drops[count:]
+    for net, tie_y, tie in ((top_net, spare_y - 1.6, ties[0]), (bottom_net, spare_y + 0.3, ties[1])):
+        wire("m4", x + offset + tie, tie_y, x + GAP_TRACKS[net] + WIRE / 2, tie_y)
+for net, gap_x in GAP_TRACKS.items():
+    drop_down(x + gap_x, spare_y - 1.6 if net == "vbn_f" else spare_y + 0.3, net)
 x = unit_array(x + 4.0, upper + 3.0)
 for offset, size, top_net, bottom_net, ties in LOWER_CAPACITORS:
     capacitor(x + offset, upper + 3.0, size, top_net, bottom_net, ties)
@@ -572,19 +683,24 @@ for offset, size, top_net, bottom_net, ties in UPPER_CAPACITORS:
 # tracks, drops and port labels
 channel_left = -4.0
 reach = {}
-for side, drop_x, drop_y, net in drops:
-    if side == "below":
+for side, drop_x, drop_y, net, *size in drops:
+    if side == "wide":
+        half, track_half = size[0] / 2, TRACK_WIDTH.get(net, WIRE) / 2
+        box("m2", drop_x - half, drop_y, drop_x + half, track[net] + track_half)
+        via_array(drop_x - half, track[net] - track_half, drop_x + half, track[net] + track_half, "m2", "m3")
+    elif side == "below":
         wire("m2", drop_x, drop_y, drop_x, track[net])
         via(drop_x, track[net], "m2", "m3")
     else:
         wire("m4", drop_x, track[net], drop_x, drop_y)
         via(drop_x, track[net], "m3", "m4")
+    spread = size[0] / 2 - WIRE / 2 if size else 0
     low, high = reach.get(net, (drop_x, drop_x))
-    reach[net] = (min(low, drop_x), max(high, drop_x))
+    reach[net] = (min(low, drop_x - spread), max(high, drop_x + spread))
 for net, (low, high) in reach.items():
     if net in PORTS:
         low = channel_left
-    wire("m3", low - 0.19, track[net], high + 0.19, track[net])
+    wire("m3", low - 0.19, track[net], high + 0.19, track[net], TRACK_WIDTH.get(net, WIRE))
 for net in PORTS + LABELLED:
     label_x = channel_left + 0.3 if net in PORTS else reach[net][0]
     top.shapes(layout.layer(*LAYERS["m3_label"])).insert(db.DText(net, db.DTrans(label_x, track[net])))
