@@ -210,7 +210,7 @@ SINK_DEGENERATION = {"w": "24u", "l": "10u", "b": "0"}
 FOOT = ("160u", "0.13u", 32, "pdb")
 SINK_SOURCE_BAR = (-1.9, -0.4)
 FOOT_DRAIN_BAR = (10.13, 11.2)
-VSSA_DROP = 3.0
+VSSA_DROP = 6.0
 
 
 def sink_stack(x):
