@@ -93,11 +93,11 @@ The project needs the `signoff` command of this machine, which judges every benc
 
 ## Layout of csa_core
 
-`csa_core` is drawn by layout/csa_core.py, a klayout.db script that places the kit's PCells one at a time and wires them on Metal2 to Metal4. The block measures 654 um by 211 um (137,803 um2). Cf and the 40 Cd units form a 5 by 9 MIM array with Cf in the centre and four shorted dummies at the corners. The 36 Rpz copies and five trim segments stand in one row with Rf in the middle and a shorted dummy at each end. The copies lie in two N-wells tied to the CSA output, and Rf lies between them in a well of its own tied to `out_s`. The two rppd units of the level shift run side by side along the device row, between two shorted dummies. The input device's 80 fingers sit inside an ntap guard ring to vdda. Every port is labelled on its Metal3 track in the top cell, and so is the internal node `out_s`, which the `csa` testbench reads on the extracted core. The counts of Cd units, Rpz copies and trim bits are one constant each in the script. The GDS is built into build/ and never committed.
+`csa_core` is drawn by layout/csa_core.py, a klayout.db script that places the kit's PCells one at a time and wires them on Metal2 to Metal4. The block measures 654 um by 214 um (140,093 um2). Cf and the 40 Cd units form a 5 by 9 MIM array with Cf in the centre and four shorted dummies at the corners. The 36 Rpz copies and five trim segments stand in one row with Rf in the middle and a shorted dummy at each end. The copies lie in two N-wells tied to the CSA output, and Rf lies between them in a well of its own tied to `out_s`. The two rppd units of the level shift run side by side along the device row, between two shorted dummies. The input device's 80 fingers sit inside an ntap guard ring to vdda. The sink's 115 ohm degeneration resistor is placed between the sink and its foot switch and joined to both by Metal1 bars with Metal2 to Metal4 stacked over them, and the foot switch reaches the 3 um vssa track through via arrays and a 6 um drop. From the kit's sheet and via resistances this wiring adds about 2.5 ohm to the degeneration, which the capacitance-only extraction does not show. The degeneration resistors of the sink reference and the mirror-branch sink lie along the device row. Two of the four vbn_f filter capacitors stand over the Rpz row and reach the channel down the gap beside the unit array. Every port is labelled on its Metal3 track in the top cell, and so is the internal node `out_s`, which the `csa` testbench reads on the extracted core. The counts of Cd units, Rpz copies and trim bits are one constant each in the script. The GDS is built into build/ and never committed.
 
 ![csa_core layout](doc/csa_core_layout.png)
 
-`signoff run signoff/csa_core.toml` runs the kit's DRC deck, the LVS match and the capacitance extraction, and the `csa` bench on the extracted core. Every channel bench of signoff/crest.toml simulates the extracted `csa_core` with the other blocks as schematics. The charge-loop phase margin on the extracted core is 63.4 to 92.2 degrees over the three corners at 2 and 20 pF, against 60 (`signoff run signoff/csa_core.toml -j 2` at 51716ec, 2026-12-24, outside CI). The lowest figure, at ff_hot and 2 pF, is 69.9 degrees on the schematic (`signoff sim signoff/crest.toml csa --corner ff_hot --schematic`), and the extracted wiring takes the difference, about half of it on `out` and `pz`. signoff does not sign that row off, because the bench's bias and shaper amplifier blocks have no layout, and the row stands in signoff/pending with this reason. The kit's DRC deck also measures the substrate-tie distance (LU.b) and the wide-line metal spacing, so the project has no rule script of its own for them.
+`signoff run signoff/csa_core.toml` runs the kit's DRC deck, the LVS match and the capacitance extraction, and the `csa` bench on the extracted core. Every channel bench of signoff/crest.toml simulates the extracted `csa_core` with the other blocks as schematics. The charge-loop phase margin on the extracted core is 63.4 to 90.8 degrees over the three corners at 2 and 20 pF, against 60 (`signoff run signoff/csa_core.toml -j 2` at 9e7bfc2, 2026-12-24, outside CI). The lowest figure, at ff_hot and 2 pF, is 70.2 degrees on the schematic (`signoff sim signoff/crest.toml csa --corner ff_hot --schematic`), and the extracted wiring takes the difference, about half of it on `out` and `pz`. signoff does not sign that row off, because the bench's bias and shaper amplifier blocks have no layout, and the row stands in signoff/pending with this reason. The kit's DRC deck also measures the substrate-tie distance (LU.b) and the wide-line metal spacing, so the project has no rule script of its own for them.
 
 ## Shaper amplifier output current
 
