@@ -106,7 +106,7 @@ set pm = $&pm
 set a0_base = $&a0_base
 
 * charge gain for 100 fC
-tran 0.5n 4u
+tran 1n 4u 0 5n
 meas tran baseline avg v(out) from=1.5u to=1.99u
 meas tran peak max v(out) from=2u to=4u
 meas tran supply avg i(vdda) from=1u to=1.99u
@@ -123,7 +123,7 @@ set idd_core = $&idd_core
 * headroom for 200 fC
 alterparam qinj=200f
 reset
-tran 0.5n 4u
+tran 1n 4u 0 5n
 meas tran top max v(out) from=2u to=4u
 meas tran top_s max v(xdut.out_s) from=2u to=4u
 meas tran base2 avg v(out) from=1.5u to=1.99u

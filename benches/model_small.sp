@@ -39,6 +39,9 @@ cready ready 0 50f
 
 .options sparse
 
+* ss_cold finds no operating point on its own
+.nodeset v(in)=0.56
+
 .control
 set num_threads=1
 set wr_singlescale

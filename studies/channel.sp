@@ -39,6 +39,9 @@ cready ready 0 50f
 
 .options sparse
 
+* ss_cold finds no operating point on its own
+.nodeset v(in)=0.56
+
 * Cf unit alone, read at 100 kHz
 xcf_ref cf_ref 0 cap_cmim w=25.8u l=25.8u
 rcf_ref cf_ref 0 1g

@@ -60,7 +60,8 @@ def extracted_blocks(configuration, root):
     benches = {}
     for bench in configuration["bench"]:
         if "deck" in bench:
-            text = (root / bench["deck"]).read_text()
+            lines = (root / bench["deck"]).read_text().splitlines()
+            text = "\n".join(line.split(";")[0] for line in lines if not line.lstrip().startswith("*"))
             used = [block for block in drawn
                     if re.search(rf"\b({'|'.join((block,) + parents.get(block, ()))})\b", text)]
         else:

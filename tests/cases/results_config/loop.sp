@@ -1,4 +1,4 @@
 loop
 xdut vdda 0 pz out shaper
-* not the csa_core_spare
+* as in csa_core, a comment
 .end
