@@ -34,6 +34,10 @@ LINES = [
     ("first_biquad_phase_margin", "First biquad loop phase margin", "", "60 or more", SCHEMATIC),
     ("second_biquad_phase_margin", "Second biquad loop phase margin", "", "60 or more", SCHEMATIC),
     ("model_match", "Model against transistors", "100 fC peak", "3 or less", "model, extracted core"),
+    ("supply_ripple_100k_vdda", "Ripple at out, detector to vdda", "10 mV on vdda, 100 kHz", "none", EXTRACTED),
+    ("supply_ripple_1meg_vdda", "Ripple at out, detector to vdda", "10 mV on vdda, 1 MHz", "none", EXTRACTED),
+    ("supply_ripple_100k_vssa", "Ripple at out, detector to vssa", "10 mV on vdda, 100 kHz", "none", EXTRACTED),
+    ("supply_ripple_1meg_vssa", "Ripple at out, detector to vssa", "10 mV on vdda, 1 MHz", "none", EXTRACTED),
 ]
 
 
