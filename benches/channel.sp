@@ -3,7 +3,7 @@ crest_channel wake-up, gain and pulse shape
 .include $ROOT/spice/shaper.spice
 .include $ROOT/spice/wake_sequencer.spice
 
-.param pdinit=1 clkamp={vddd} cdet=10p
+.param pdinit=1 clkamp={vddd} clkdelay=50n cdet=10p
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -30,7 +30,7 @@ vpd pdsrc 0 pwl(0 {pdinit*vddd} 1u {pdinit*vddd} 1.002u 0)
 rpd pdsrc pd 1k
 vrst rstsrc 0 {vddd}
 rrst rstsrc rst_n 1k
-vclk clksrc 0 pulse(0 {clkamp} 50n 1n 1n 49n 100n 80)
+vclk clksrc 0 pulse(0 {clkamp} {clkdelay} 1n 1n 49n 100n 80)
 rclk clksrc clk 50
 vt4 t4 0 {vddd}
 vt0 t0 0 0
@@ -65,9 +65,11 @@ echo "power_mw = $&power_mw"
 let ready_high = ready_at_100 / v_vddd
 echo "ready_high = $&ready_high"
 
-* reference: active operating point, switches open, clock stopped
+* reference: active operating point, switches open, clock stopped; its first
+* edge is moved past the run, so that no clock breakpoint cuts the time step
 alterparam pdinit=0
 alterparam clkamp=0
+alterparam clkdelay=1
 reset
 tran 2n 31u 0 10n
 wrdata active.txt v(out) v(xdut.pre_a) v(xdut.frst_a)

@@ -4,7 +4,7 @@ crest_channel short power-down pulses during the wake-up and in active mode
 .include $ROOT/spice/wake_sequencer.spice
 
 * pulse edges of pd, released at 1 us from a long power-down
-.param pdon=2u pdoff=3u pdinit=1 clkamp={vddd} tq={pdoff+10u}
+.param pdon=2u pdoff=3u pdinit=1 clkamp={vddd} clkdelay=50n tq={pdoff+10u}
 
 * signoff runs one deck for each part that the rows list, side by side. Each
 * part holds two of the six cases and its own settled reference.
@@ -30,7 +30,7 @@ vpd pdsrc 0 pwl(0 {pdinit*vddd} 1u {pdinit*vddd} 1.002u 0 {pdon} 0 {pdon+2n} {pd
 rpd pdsrc pd 1k
 vrst rstsrc 0 {vddd}
 rrst rstsrc rst_n 1k
-vclk clksrc 0 pulse(0 {clkamp} 50n 1n 1n 49n 100n 300)
+vclk clksrc 0 pulse(0 {clkamp} {clkdelay} 1n 1n 49n 100n 300)
 rclk clksrc clk 50
 vt4 t4 0 {vddd}
 vt0 t0 0 0
@@ -97,9 +97,11 @@ if part = 3
   wrdata settle.txt v(out) v(q)
 end
 
-* reference: active operating point, switches open, clock stopped
+* reference: active operating point, switches open, clock stopped; its first
+* edge is moved past the run, so that no clock breakpoint cuts the time step
 alterparam pdinit=0
 alterparam clkamp=0
+alterparam clkdelay=1
 alterparam pdon=30u
 alterparam pdoff=30.1u
 alterparam tq=11u
