@@ -1,5 +1,5 @@
 csa input device alone at 800 uA, noise, gate current and gate capacitance over sizes
-.param wdev=390u ldev=0.6u ngdev=39
+.param wdev=800u ldev=0.45u ngdev=80
 
 vdda vdda 0 {vdd}
 vg g 0 dc 0.7 ac 1
@@ -18,8 +18,8 @@ set wr_vecnames
 
 * The drain is held at 0.41 V, inside the fold levels of the corners. Gate
 * fingers are 10 um wide. The first size is the landed device.
-set lengths = ( 0.6 0.13 0.15 0.2 0.3 0.45 0.8 1.0 1.3 1.6 )
-set widths = ( 390 100 150 200 250 300 350 450 500 550 600 700 800 900 1000 1100 1300 1600 2000 2500 3000 )
+set lengths = ( 0.45 0.13 0.15 0.2 0.3 0.6 0.8 1.0 1.3 1.6 )
+set widths = ( 800 100 150 200 250 300 350 390 450 500 550 600 700 900 1000 1100 1300 1600 2000 2500 3000 )
 echo "index w_um l_um ng vsg_v id_ua ig_na cgg_pf en_1k en_10k en_100k en_1m en_10m ig_350_na ig_450_na ig_550_na ig_650_na" > sizes.txt
 set index = 0
 foreach length $lengths

@@ -8,7 +8,7 @@ cdet in 0 10p
 ileak in 0 dc 1n
 
 iref 0 ibias 10u
-xbias vdda 0 ibias ibp ib_amp1 ib_amp2 vref1 vrep vbl vg_rst pd pdb pre preb bias
+xbias vdda 0 ibias ib_csa ib_shift ib_amp1 ib_amp2 vref1 vrep vrep_out vbl vg_rst vg_pz pd pdb frst frstb bias
 
 vpd pd 0 0
 vpdb pdb 0 {vddd}
@@ -27,9 +27,14 @@ vtb2 trimb2 0 {vddd}
 vtb1 trimb1 0 {vddd}
 vtb0 trimb0 0 {vddd}
 
-xdut vdda 0 in csa_out pz ibp vref1 vg_rst trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 pd pdb pre preb frst frstb csa_core
-xshaper vdda 0 pz out vref1 vrep vbl ib_amp1 ib_amp2 pd pdb pre preb pre preb shaper
+xdut vdda 0 in csa_out pz ib_csa ib_shift vrep vg_rst vg_pz trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0
++ pd pdb pre preb frst frstb csa_core
+xshaper vdda 0 pz out vref1 vrep_out vbl ib_amp1 ib_amp2 pd pdb frst frstb pre preb shaper
 cout out 0 2p
+
+* as in the noise bench, ss_cold finds its operating point only from near the
+* level of in
+.nodeset v(in)=0.56
 
 .control
 set num_threads=1
@@ -37,6 +42,8 @@ op
 
 let in_v = v(in)
 let csa_out_v = v(csa_out)
+let out_s_v = v(xdut.out_s)
+let shift_v = v(xdut.out_s) - v(csa_out)
 let pz_v = v(pz)
 let vref1_v = v(vref1)
 let vref2_v = v(xshaper.vref2)
@@ -44,7 +51,7 @@ let fold_v = v(xdut.fold)
 let vbl_v = v(vbl)
 let vsg_input = v(vdda) - v(in)
 let id_input_ua = 1e6*@n.xdut.xin.nsg13_lv_pmos[ids]
-print in_v csa_out_v pz_v vref1_v vref2_v vbl_v fold_v vsg_input id_input_ua
+print in_v csa_out_v out_s_v shift_v pz_v vref1_v vref2_v vbl_v fold_v vsg_input id_input_ua
 
 * The pair source follows the common mode, so the limit is where the tail
 * leaves saturation: the cut switch drop, the tail vdsat and the pair vsg
@@ -68,12 +75,12 @@ let second_cm_limit_v = v(vdda) - (second_cut_mv + second_tail_vdsat_mv + second
 print second_cut_mv second_tail_vdsat_mv second_tail_vds_mv second_pair_vsg_mv second_tail_ua second_cm_limit_v
 
 * Rf from a 1 nA step of the leakage, since the input gate current also
-* flows through it
-let drop = v(csa_out) - v(in)
+* flows through it. Rf runs from in to out_s.
+let drop = v(xdut.out_s) - v(in)
 set drop = "$&drop"
 alter ileak dc=2n
 op
-let rf_mohm = (v(csa_out) - v(in) - $drop)/1n/1e6
+let rf_mohm = (v(xdut.out_s) - v(in) - $drop)/1n/1e6
 print rf_mohm
 
 * Static drop across Rf against the leakage, 4 nA out of in to 4 nA into
@@ -88,7 +95,7 @@ echo "ileak_a drop_mv in_v" > drops.txt
 foreach leak $leaks
   alter ileak dc=$leak
   op
-  let drop_mv = 1e3*(v(csa_out) - v(in))
+  let drop_mv = 1e3*(v(xdut.out_s) - v(in))
   set drop_text = "$&drop_mv"
   set level_text = "$&v(in)"
   echo "$leak $drop_text $level_text" >> drops.txt

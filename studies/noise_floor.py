@@ -24,7 +24,9 @@ HEADROOM_MIN = 0.200
 FEED_HEADROOM = 0.120
 SHIFTS = (0.15, 0.20)
 ATTENUATIONS = (0.75, 0.5, 0.25)
-NETWORK_RATIO = 0.5
+# The first biquad network is built at half impedance (Cd of 40 pF), so its
+# measured contribution stands as it is.
+NETWORK_RATIO = 1.0
 FOLD_DRAINS = (0.35, 0.45, 0.55, 0.65)
 CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_low_supply")
 TEMPERATURES = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0, "ff_hot_low_supply": 85.0}
@@ -35,10 +37,11 @@ GROUPS = (
     ("input PMOS", r"xcsa\.xin\."),
     ("Rf, four sections", r"xcsa\.xrf\d"),
     ("Rpz copies and trim segments", r"xcsa\.x(rpz|seg|on|onb|off)\d"),
-    ("CSA sink and foot switch", r"xcsa\.x(sink|fsink)\."),
-    ("sink gate filter and reference", r"xcsa\.x(vbn_|bn1|bp1|fb1|ref|refsw)"),
+    ("level shift", r"xcsa\.x(rs_|shd|shs|puibs)"),
+    ("CSA sink and foot switch", r"xcsa\.x(r?sink|fsink)\."),
+    ("sink gate filter and reference", r"xcsa\.x(vbn_|r?bn1|bp1|fb1|ref|refsw)"),
     ("cascode and its gate filter", r"xcsa\.x(cas|vcn_|bn2|bp2|fb2)"),
-    ("CSA mirror branch", r"xcsa\.x(mirror|load|msink|fmid)\."),
+    ("CSA mirror branch", r"xcsa\.x(mirror|load|r?msink|fmid)\."),
     ("CSA output stage and compensation", r"xcsa\."),
     ("first shaper amplifier", r"xbiquad1\.xamp1\."),
     ("second shaper amplifier", r"xbiquad2\.xamp2\."),
@@ -231,7 +234,11 @@ def gate_current(size, fold):
 
 
 def read_detectors(folder, corner):
-    """Landed CSA at 200 fC from the csa runs at 2 and 20 pF: VSG, swing, drop, headroom (V)."""
+    """Landed CSA at 200 fC from the csa runs at 2 and 20 pF: VSG, swing, drop, shift, headroom (V).
+
+    Rf runs from in to out_s, the built shift above the CSA output, so the drop
+    across Rf is the output's static level above in plus the shift.
+    """
     detectors = []
     for run in sorted(Path(folder).glob(f"{corner}_cdet_*")):
         log = run / "run.log"
@@ -239,11 +246,13 @@ def read_detectors(folder, corner):
         headroom = need(figures, "headroom_mv", log) / 1e3
         rail, top, base = need(figures, "rail", log), need(figures, "top", log), need(figures, "base2", log)
         level = need(figures, "in_v", log)
+        shift = need(figures, "shift_mv", log) / 1e3
         if abs(rail - top - headroom) > 0.5e-3:
             raise FloorError(f"{log}: headroom {1e3 * headroom:.1f} mV against rail less top "
                              f"{1e3 * (rail - top):.1f} mV")
         detectors.append({"name": run.name[len(corner) + 6:], "headroom": headroom,
-                          "vsg": rail - level, "swing": top - base, "drop": base - level})
+                          "vsg": rail - level, "swing": top - base, "drop": base + shift - level,
+                           "shift": shift})
     if len(detectors) != 2:
         raise FloorError(f"{folder}: expected the 2 and 20 pF runs at {corner}, found {len(detectors)}")
     return detectors
@@ -394,7 +403,7 @@ def study(runs, rst):
                  for corner in CORNERS}
     for corner in CORNERS:
         log = run_folder("levels", "floor_levels", corner) / "run.log"
-        for name in ("rf_mohm", "fold_v", "in_v", "csa_out_v", "pz_v", "vref1_v", "vref2_v", "vbl_v",
+        for name in ("rf_mohm", "fold_v", "in_v", "csa_out_v", "shift_v", "pz_v", "vref1_v", "vref2_v", "vbl_v",
                      "vsg_input", "first_cm_limit_v", "first_cm_margin_mv", "second_cm_limit_v",
                      "first_pair_vsg_mv", "first_tail_vdsat_mv", "first_cut_mv"):
             need(levels[corner], name, log)
@@ -408,11 +417,13 @@ def study(runs, rst):
                 return size
         raise FloorError(f"size {index} missing at {corner}")
 
-    # headroom relation at ff_hot: the output follows in, so each mV of VSG
-    # below the landed device's costs a mV of headroom
+    # headroom relation at ff_hot with Rf returned to the CSA output, the
+    # built shift taken out: the output follows in, so each mV of VSG below
+    # the landed device's costs a mV of headroom
     landed = at("ff_hot", 0)
     worst_headroom = 1e3 * min(detector["headroom"] for detector in detectors["ff_hot"])
-    vsg_min = landed["vsg_v"] - (worst_headroom / 1e3 - HEADROOM_MIN)
+    built_shift = 1e3 * max(detector["shift"] for detector in detectors["ff_hot"])
+    vsg_min = landed["vsg_v"] - ((worst_headroom - built_shift) / 1e3 - HEADROOM_MIN)
 
     estimates = {}
     for corner in CORNERS:
@@ -434,14 +445,17 @@ def study(runs, rst):
         return f"{size['w_um']:.0f}/{size['l_um']:g}"
 
     # Rf returned to out_s. The shaper amplifiers' margins come from the
-    # landed levels. The gate current of another input device changes the
-    # net current through Rf, and so its drop, read from the leakage sweep.
+    # landed levels with the built shift taken out, since vref1 and vref2
+    # follow it through the matched shifter, so that a case's shift is the
+    # whole shift. The gate current of another input device changes the net
+    # current through Rf, and so its drop, read from the leakage sweep.
     bases = {}
     for corner in CORNERS:
         figures = levels[corner]
-        margins = {"first_margin": figures["first_cm_margin_mv"] / 1e3,
-                   "second_margin": figures["second_cm_limit_v"] - figures["vref2_v"],
-                   "ratio": (figures["vref2_v"] - figures["vbl_v"]) / (figures["vref1_v"] - figures["vbl_v"])}
+        ratio = (figures["vref2_v"] - figures["vbl_v"]) / (figures["vref1_v"] - figures["vbl_v"])
+        margins = {"first_margin": figures["first_cm_margin_mv"] / 1e3 - figures["shift_v"],
+                   "second_margin": figures["second_cm_limit_v"] - figures["vref2_v"] - ratio * figures["shift_v"],
+                   "ratio": ratio}
         bases[corner] = [dict(detector, **margins) for detector in detectors[corner]]
 
     delta = {}
@@ -528,9 +542,12 @@ def study(runs, rst):
                f"--corner CORNER --schematic`` for the study's own benches, ``signoff sim signoff/crest.toml "
                f"noise --corner CORNER --schematic`` and ``signoff sim signoff/crest.toml csa --corner CORNER "
                f"-j 1`` on the extracted core, each through studies/floor.toml at ff_hot_low_supply. The "
-               f"headroom relation uses the ``csa`` run at ff_hot, whose worst headroom is "
-               f"{worst_headroom:.0f} mV. Sizes whose VSG at ff_hot is {1e3 * vsg_min:.0f} mV or more keep the "
-               f"CSA output 200 mV below vdda at 200 fC while Rf returns to the CSA output.\n")
+               f"landed channel has Rf returned to ``out_s``, the built shift above the CSA output, and the "
+               f"landed input device is {size_name(landed)} um. The headroom relation uses the ``csa`` run "
+               f"at ff_hot, whose worst headroom is {worst_headroom:.0f} mV with a shift of "
+               f"{built_shift:.0f} mV. Sizes whose VSG at ff_hot is {1e3 * vsg_min:.0f} mV or more would keep "
+               f"the CSA output 200 mV below vdda at 200 fC with Rf returned to the CSA output, the shift "
+               f"taken out.\n")
 
     # measured contributions
     rows = []
@@ -639,7 +656,7 @@ def study(runs, rst):
         rows.append([corner, f"{flicker:.0f} / {enc['flicker']:.0f}", f"{thermal:.0f} / {enc['thermal']:.0f}",
                      f"{gate:.0f} / {enc['gate']:.0f}", f"{grouped[corner]['leakage shot noise']:.0f} / {leak:.0f}"])
     out.append("Check of the estimate\n~~~~~~~~~~~~~~~~~~~~~\n")
-    out.append("The landed device (390/0.6 um) measured in the ``noise`` run (schematic) against the "
+    out.append(f"The landed device ({size_name(landed)} um) measured in the ``noise`` run (schematic) against the "
                "estimate, in electrons rms. Thermal is the PSP parts idid and igig together, gate shot "
                "is igs and igd, and the last column checks the parallel weighting on the 1 nA leakage.\n")
     out.append(table(["Corner", "Flicker, measured / estimate", "Thermal, measured / estimate",
@@ -649,7 +666,7 @@ def study(runs, rst):
     rows = []
     floor_values = {}
     plain = OPTIONS[0]
-    for key, label in (("landed", "landed device 390/0.6 um"),
+    for key, label in (("landed", f"landed device {size_name(landed)} um"),
                        ("headroom", f"best size under the headroom row, {size_name(choices['headroom'])} um"),
                        (0.15, f"VSG 0.15 V lower, best size {size_name(choices[0.15])} um"),
                        (0.20, f"VSG 0.20 V lower, best size {size_name(choices[0.20])} um")):
@@ -683,12 +700,9 @@ def study(runs, rst):
         rows.append([corner, f"{parts['rd']:.0f}", f"{parts['r2']:.0f}", f"{parts['r3']:.0f}",
                      f"{rss(*parts.values()):.0f}", f"{network[corner]:.0f}"])
     out.append("First biquad network at half impedance\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n")
-    out.append("rd, r2 and r3 of the first biquad as measured in the ``noise`` runs (schematic, Cd of "
-               f"20 pF), in electrons rms. The last column is an estimate, not a measurement: the three "
-               f"together scaled by the square root of the impedance ratio ({NETWORK_RATIO:g}) for Cd of "
-               f"40 pF with rd, r2 and r3 halved. It stands until that network is measured.\n")
-    out.append(table(["Corner", "rd (e)", "r2 (e)", "r3 (e)", "Together at 20 pF (e)",
-                      "Estimate at 40 pF (e)"], rows))
+    out.append("rd, r2 and r3 of the first biquad as built (Cd of 40 pF) and measured in the ``noise`` runs "
+               "(schematic), in electrons rms. The floors below add them as measured.\n")
+    out.append(table(["Corner", "rd (e)", "r2 (e)", "r3 (e)", "Together (e)", "Added to the floors (e)"], rows))
 
     # headroom of the landed channel and Rf against the leakage
     rows = []
@@ -696,17 +710,21 @@ def study(runs, rst):
         fold = levels[corner]["fold_v"]
         for base in bases[corner]:
             rows.append([corner, base["name"], f"{1e3 * base['vsg']:.0f}", f"{1e3 * base['swing']:.0f}",
-                         f"{1e3 * base['drop']:.1f}", f"{1e3 * base['headroom']:.0f}", f"{fold:.3f}",
+                         f"{1e3 * base['drop']:.1f}", f"{1e3 * base['shift']:.0f}", f"{1e3 * base['headroom']:.0f}",
+                         f"{fold:.3f}",
                          f"{gate_current(at(corner, 0), fold):.2f}", f"{levels[corner]['rf_mohm']:.1f}",
                          f"{1e3 * base['first_margin']:+.0f}", f"{1e3 * base['second_margin']:+.0f}"])
     out.append("Headroom with a shift in Rf's return\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n")
     out.append("The landed channel at 200 fC from the ``csa`` runs (extracted core), with the fold level, "
                "Rf and the shaper amplifiers' common-mode margins from ``floor_levels`` (schematic) and the "
                "landed device's gate current into ``in`` with its drain at the fold level from "
-               "``floor_device``. The drop is the CSA output's static level above ``in``.\n")
+               "``floor_device``. The drop is the static level of ``out_s`` above ``in``, across Rf, and the "
+               "shift is the built one of ``out_s`` above the CSA output. The margins are those of the "
+               "landed levels with the built shift taken out, so that every shift below is the whole "
+               "shift.\n")
     out.append(table(["Corner", "Detector", "VSG in the channel (mV)", "Swing at 200 fC (mV)", "Drop (mV)",
-                      "Headroom (mV)", "Fold (V)", "Gate current (nA)", "Rf (Mohm)", "First margin (mV)",
-                      "Second margin (mV)"], rows))
+                      "Built shift (mV)", "Headroom (mV)", "Fold (V)", "Gate current (nA)", "Rf (Mohm)",
+                      "First margin, no shift (mV)", "Second margin, no shift (mV)"], rows))
 
     rows = []
     points = (2e-9, 1e-9, 0.0, -1e-9)
@@ -765,11 +783,11 @@ def study(runs, rst):
                "alone at 800 uA for that size's own drop, which its gate current moves. The shift is the "
                "least one, the worse of the two detectors. The floor is the device, the measured leakage "
                "shot noise and Rf as a lumped resistor at its value for the return (shortened to a Rf "
-               "where stated). The last column adds the first biquad network at 40 pF, which is an "
-               "estimate scaled from the 20 pF network, not a measurement. ENC in electrons rms.\n")
+               "where stated). The last column adds the first biquad network at 40 pF as measured. ENC in "
+               "electrons rms.\n")
     out.append(table(["Return of Rf", "Corner", "VSG limit (mV)", "Best size (um)", "VSG (mV)",
                       "Gate current change (nA)", "Drop (mV)", "Shift (mV)", "Device (e)", "Rf (e)",
-                      "Floor (e)", "With the first biquad network, estimate (e)"], rows))
+                      "Floor (e)", "With the first biquad network (e)"], rows))
 
     rows = []
     for option in OPTIONS:
@@ -787,9 +805,9 @@ def study(runs, rst):
         rows.append(row)
     out.append("\nOne size for every corner: the size that keeps the headroom at all four corners with one "
                "shift, the largest of its least shifts, and has the lowest worst floor with the first "
-               "biquad network (estimate). The decay is Rf Cf / a at ff_hot. The Rpz copies are the "
-               "measured group at ff_hot scaled to Cd of 40 pF and to the decay (an estimate, outside the "
-               "floor). ENC in electrons rms.\n")
+               "biquad network. The decay is Rf Cf / a at ff_hot. The Rpz copies are the measured group at "
+               "ff_hot (Cd of 40 pF) scaled to the decay (an estimate, outside the floor). ENC in electrons "
+               "rms.\n")
     out.append(table(["Return of Rf", "Size (um)", "Shift (mV)"] + [f"Floor, {corner}" for corner in CORNERS]
                      + [f"With the network, {corner}" for corner in CORNERS]
                      + ["Decay at ff_hot (us)", "Rpz copies at 40 pF, ff_hot (e)", "Rf, ff_hot (e)"], rows))
@@ -798,7 +816,8 @@ def study(runs, rst):
     rows_now = []
     for corner in CORNERS:
         figures = levels[corner]
-        rows_now.append([corner, f"{SUPPLIES[corner]:.2f}", f"{figures['in_v']:.3f}", f"{figures['pz_v']:.3f}",
+        rows_now.append([corner, f"{SUPPLIES[corner]:.2f}", f"{figures['in_v']:.3f}", f"{figures['csa_out_v']:.3f}",
+                         f"{1e3 * figures['shift_v']:.0f}", f"{figures['pz_v']:.3f}",
                          f"{figures['vref1_v']:.3f}", f"{figures['first_pair_vsg_mv']:.0f}",
                          f"{figures['first_tail_vdsat_mv']:.0f}", f"{figures['first_cut_mv']:.0f}",
                          f"{figures['first_cm_limit_v']:.3f}", f"{figures['first_cm_margin_mv']:+.0f}",
@@ -808,8 +827,10 @@ def study(runs, rst):
                "operating point). The limit is the highest common mode at which the first amplifier's tail "
                "stays in saturation: vdda less the power-down cut drop, the tail's VDSsat (PSP vdss) and "
                "the pair's VSG, all at the operating current. The margins are the limit less ``vref1`` "
-               "(first amplifier) and less ``vref2`` (second).\n")
-    out.append(table(["Corner", "vdda (V)", "in (V)", "pz (V)", "vref1 (V)", "Pair VSG (mV)",
+               "(first amplifier) and less ``vref2`` (second), with the built shift of ``out_s`` above the "
+               "CSA output in place.\n")
+    out.append(table(["Corner", "vdda (V)", "in (V)", "CSA output (V)", "Shift (mV)", "pz (V)", "vref1 (V)",
+                      "Pair VSG (mV)",
                       "Tail VDSsat (mV)", "Cut drop (mV)", "Limit (V)", "First margin (mV)",
                       "Second margin (mV)"], rows_now))
 

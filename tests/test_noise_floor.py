@@ -177,7 +177,7 @@ def test_gate_current_at_fold():
         noise_floor.gate_current(size, 0.5)
 
 
-def write_detector(folder, name, headroom_mv=216.588, top=1.103412):
+def write_detector(folder, name, headroom_mv=216.588, top=1.103412, shift_mv=0.0):
     run = folder / name
     run.mkdir(parents=True)
     (run / "run.log").write_text(
@@ -185,6 +185,7 @@ def write_detector(folder, name, headroom_mv=216.588, top=1.103412):
         "base2               =  8.828744e-01 from=  1.500000e-06 to=  1.990140e-06\n"
         "rail                =  1.320000e+00 from=  1.000000e-06 to=  2.000029e-06\n"
         f"headroom_mv = {headroom_mv}\n"
+        f"shift_mv = {shift_mv}\n"
         "in_v = 0.877427\n")
 
 
@@ -199,6 +200,26 @@ def test_detectors_known(tmp_path):
     assert small["swing"] == pytest.approx(0.2205376)
     assert small["drop"] == pytest.approx(0.0054474)
     assert small["headroom"] == pytest.approx(0.216588)
+
+
+def test_detectors_drop_across_rf(tmp_path):
+    # Rf returns to out_s, the shift above the CSA output, so the drop across
+    # Rf is the output's level above in plus the shift
+    write_detector(tmp_path, "ff_hot_cdet_2p", shift_mv=83.0)
+    write_detector(tmp_path, "ff_hot_cdet_20p", headroom_mv=217.212, top=1.102788, shift_mv=83.0)
+    small = next(detector for detector in noise_floor.read_detectors(tmp_path, "ff_hot")
+                 if detector["name"] == "2p")
+    assert small["drop"] == pytest.approx(0.0884474)
+    assert small["shift"] == pytest.approx(0.083)
+
+
+def test_detectors_without_shift_fail(tmp_path):
+    write_detector(tmp_path, "ff_hot_cdet_2p")
+    write_detector(tmp_path, "ff_hot_cdet_20p")
+    log = tmp_path / "ff_hot_cdet_20p" / "run.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("shift")))
+    with pytest.raises(noise_floor.FloorError):
+        noise_floor.read_detectors(tmp_path, "ff_hot")
 
 
 def test_detectors_one_missing(tmp_path):
