@@ -1,44 +1,46 @@
 Noise floor
 ===========
 
-The ENC of ``crest_channel`` is set first by the CSA input device, a PMOS at about 800 uA with its source at vdda and its gate at ``in``, and then by the sources around it. In the landed channel the DC feedback through Rf holds the CSA output near the level of ``in``. The project's headroom row (CSA output at least 200 mV below vdda at 200 fC, 2 and 20 pF) therefore fixes the input device's VSG at ff_hot, and with it the device's inversion level. This page gives the ENC that the channel can reach under that row with every other source at its best, and the ENC that a shift in Rf's return reaches, built in two ways.
+The ENC of ``crest_channel`` is set first by the CSA input device, a PMOS at about 800 uA with its source at vdda and its gate at ``in``, and then by the sources around it. Before the level shift the DC feedback through Rf held the CSA output near the level of ``in``, so the project's headroom row (CSA output at least 200 mV below vdda at 200 fC, 2 and 20 pF) fixed the input device's VSG at ff_hot, and with it the device's inversion level. This page gives the ENC that the channel can reach with every other source at its best: without a shift under that row, with the plain shift in Rf's return that is built, and with an attenuated return.
+
+The study first ran on the channel before the shift (``make noise-floor`` at f7e4851, 2026-12-24), and its figures chose the shift. The tables at the end are from ``make noise-floor`` at 0a4ffdb (2026-12-24) on the built channel: Rf returned to ``out_s``, the 800/0.45 um input device and the first biquad at half impedance. Every figure below is from that run unless it names f7e4851.
 
 Method
 ------
 
-The input device is simulated alone (``floor_device``, studies/input_device.sp) at 800 uA, with its drain held at 0.41 V, inside the fold levels of the corners (0.37 to 0.59 V), and its gate set by a DC sweep. Widths of 100 to 3000 um in 10 um fingers and lengths of 0.13 to 1.6 um are swept. The device's drain current is sensed by a current-controlled source, so that ``.noise`` refers its noise to the gate. The gate current into ``in`` is also read with the drain at 0.35, 0.45, 0.55 and 0.65 V, which span the fold levels of the four corners.
+The input device is simulated alone (``floor_device``, studies/input_device.sp) at 800 uA, with its drain held at 0.41 V, inside the fold levels of the corners (0.37 to 0.59 V), and its gate set by a DC sweep. Widths of 100 to 3000 um in 10 um fingers and lengths of 0.13 to 1.6 um are swept, the landed device first. The device's drain current is sensed by a current-controlled source, so that ``.noise`` refers its noise to the gate. The gate current into ``in`` is also read with the drain at 0.35, 0.45, 0.55 and 0.65 V, which span the fold levels of the four corners.
 
-The ENC of a size in the channel is an estimate. The device's input-referred spectrum is placed in series with the gate and multiplied by the capacitance at ``in`` (10 pF detector, 0.1 pF of the injection capacitor, Cf and the device's gate capacitance). Its gate current is counted as shot noise into ``in``. Both are weighted by the channel's own charge transfer, which ``floor_channel`` (studies/channel.sp, the ``noise`` testbench with its input-referred spectrum kept) measures at the same corner. The channel netlist is not changed, so the noise is not injected in the channel's ``.noise``. For the landed device the estimate reads 3 to 4% low on flicker and 3 to 9% high on thermal noise against the ``noise`` runs, and matches them on the 1 nA leakage. The thermal figure reads high because the 10 MHz density still holds some flicker noise. The gate shot noise reads 5 to 22% low, most at ff_hot, because PSP counts the shot noise of each tunnelling current while the estimate takes the net gate current.
+The ENC of a size in the channel is an estimate. The device's input-referred spectrum is placed in series with the gate and multiplied by the capacitance at ``in`` (10 pF detector, 0.1 pF of the injection capacitor, Cf and the device's gate capacitance). Its gate current is counted as shot noise into ``in``. Both are weighted by the channel's own charge transfer, which ``floor_channel`` (studies/channel.sp, the ``noise`` testbench with its input-referred spectrum kept) measures at the same corner. The channel netlist is not changed, so the noise is not injected in the channel's ``.noise``. For the landed device the estimate reads 2 to 5% low on flicker and 3 to 7% high on thermal noise against the ``noise`` runs, and matches them on the 1 nA leakage. The thermal figure reads high because the 10 MHz density still holds some flicker noise. The gate shot noise reads 5 to 57% low, most at ff_hot, because PSP counts the shot noise of each tunnelling current while the estimate takes the net gate current; it is 21 to 63 e of the input device's measured 230 to 301 e.
 
-The floor adds to the device only the leakage shot noise as measured and Rf as a lumped resistor at its value (4kT/Rf at the corner's temperature, with Rf from a 1 nA step of the leakage). Sums are roots of sums of squares of measured or estimated contributions. The first biquad network at half impedance (Cd of 40 pF, rd, r2 and r3 halved) has not been measured. Until it is, its contribution is the measured contribution of rd, r2 and r3 scaled by the square root of the impedance ratio (0.71), and every figure that contains it is marked as an estimate.
+The floor adds to the device only the leakage shot noise as measured and Rf as a lumped resistor at its value (4kT/Rf at the corner's temperature, with Rf from a 1 nA step of the leakage). Sums are roots of sums of squares of measured or estimated contributions. The first biquad network is built at half impedance (Cd of 40 pF), and its measured rd, r2 and r3 (111 e at tt, 115 e at ff_hot) are added where a figure says "with the network".
 
-The headroom at 200 fC comes from the ``csa`` testbench on the extracted core at 2 and 20 pF, the figures that the headroom row judges. The DC levels come from ``floor_levels`` (studies/levels.sp), the CSA core, bias and shaper at their operating point on the schematic. The common-mode limit of a shaper amplifier is vdda less the power-down cut drop, the tail's VDSsat (the PSP operating value ``vdss``) and the pair's VSG, all at the operating current. ``floor_levels`` also sweeps the leakage from 4 nA out of ``in`` to 4 nA into it and records the static drop across Rf. The corner ``ff_hot_low_supply`` (ff devices and bcs passives at 85 C and 1.08 V) is defined in studies/floor.toml. Every run and its command are listed at the top of the tables.
+The headroom at 200 fC comes from the ``csa`` testbench on the extracted core at 2 and 20 pF, the figures that the headroom row judges, together with the built shift of ``out_s`` above the CSA output (83 mV at ff_hot). The DC levels come from ``floor_levels`` (studies/levels.sp), the CSA core, bias and shaper at their operating point on the schematic. The shaper amplifiers' margins are taken with the built shift removed, since ``vref1`` and ``vref2`` follow it through the matched shifter, so that every shift in the study is the whole shift. The common-mode limit of a shaper amplifier is vdda less the power-down cut drop, the tail's VDSsat (the PSP operating value ``vdss``) and the pair's VSG, all at the operating current. ``floor_levels`` also sweeps the leakage from 4 nA out of ``in`` to 4 nA into it and records the static drop across Rf, from ``in`` to ``out_s``. The corner ``ff_hot_low_supply`` (ff devices and bcs passives at 85 C and 1.08 V) is defined in studies/floor.toml. Every run and its command are listed at the top of the tables.
 
-Floor under the headroom row
-----------------------------
+Floor without a shift
+---------------------
 
-At ff_hot the extracted core has 217 mV of headroom (the worse of 2 and 20 pF), 17 mV above the row, with the landed device (390/0.6 um), whose VSG at 800 uA is 449 mV. While Rf returns to the CSA output, the output follows ``in``, so every millivolt of VSG given up costs a millivolt of headroom. A size keeps the row if its VSG at ff_hot is 433 mV or more.
+At ff_hot the extracted core has 215 mV of headroom (the worse of 2 and 20 pF) with the shift, and would have 132 mV with Rf returned to the CSA output. The output then follows ``in``, so every millivolt of VSG costs a millivolt of headroom, and a size keeps the row only if its VSG at ff_hot is 435 mV or more.
 
-The best size on the grid under that row is 450/0.6 um (2.2 pF of gate). Alone it gives 306 e at tt and 347 e at ff_hot, 4% below the landed device. With the leakage and a lumped Rf the floor is 320 e at tt and 358 e at ff_hot. An ENC of 350 e at ff_hot is therefore out of reach on this topology even if every other source were silent. With every other source at its present measured contribution, the best size gives 461 e at tt and 518 e at ff_hot.
+The best size on the grid under that row is 550/0.8 um (3.6 pF of gate). Alone it gives 304 e at tt and 352 e at ff_hot. With the leakage and a lumped Rf the floor is 319 e at tt and 364 e at ff_hot (320 and 358 e with 450/0.6 um in the run at f7e4851). An ENC of 350 e at ff_hot is therefore out of reach without a shift even if every other source were silent.
 
 Shift in Rf's return
 --------------------
 
-Only ``in`` has to rise to give the input device more VSG. Rf runs from ``in`` to a node ``out_s`` above the CSA output, while the CSA output, the Rpz copies, ``pz``, ``vref1`` and the shaper keep the output level. ``vref1`` and the references at the output level follow the ``in``-level replica through a shifter matched to the one in Rf's return, so the shaper amplifiers' common-mode margins move only by the VSG given up less the shift. ``out_s`` now sets a second headroom condition at 200 fC beside the CSA output's own row, at 2 and 20 pF and at every corner.
+Only ``in`` has to rise to give the input device more VSG. Rf runs from ``in`` to a node ``out_s`` above the CSA output, while the CSA output, the Rpz copies, ``pz``, ``vref1`` and the shaper keep the output level. ``vref1`` and the references at the output level follow the ``in``-level replica through a shifter matched to the one in Rf's return, so the shaper amplifiers' common-mode margins move only by the VSG given up less the shift. ``out_s`` sets a second headroom condition at 200 fC beside the CSA output's own row, at 2 and 20 pF and at every corner.
 
 Drop across Rf
 ~~~~~~~~~~~~~~
 
-The static drop across Rf is smaller than 1 nA times Rf. The input device's gate current flows into ``in`` against the leakage (0.36, 0.14, 0.97 and 1.10 nA for the landed device at tt, ss_cold, ff_hot and ff_hot_low_supply, with the drain at the fold level). At ff_hot the CSA output sits only 5.4 mV above ``in`` on the extracted core, where 24 Mohm would give 24 mV for the leakage alone. Rf is also far from linear. A net current into ``in`` drives its triode sections towards saturation, so at ff_hot the drop is -31 mV with no leakage and -86 mV with 1 nA into ``in``, while it rises by 20 to 24 mV per nA the other way.
+The static drop across Rf is smaller than 1 nA times Rf. The input device's gate current flows into ``in`` against the leakage (0.31, 0.12, 0.68 and 0.95 nA for the landed device at tt, ss_cold, ff_hot and ff_hot_low_supply, with the drain at the fold level). At ff_hot ``out_s`` sits only 12.0 mV above ``in`` on the extracted core, where 24 Mohm would give 24 mV for the leakage alone. Rf is also far from linear. A net current into ``in`` drives its triode sections towards saturation, so at ff_hot the drop is -23 mV with no leakage and -78 mV with 1 nA into ``in``, while it rises by 24 mV per nA the other way.
 
-Another input device brings another gate current, and the study reads its drop from the leakage sweep at the leakage less that change. Short devices carry less gate current than the landed one and raise the drop. The 2000/0.3 um device of the attenuated return carries 0.91 nA less at ff_hot, which raises the drop across the full Rf from 5 to 28 mV and lowers Rf's slope at its operating point by 21% (9% at ff_hot_low_supply, 1 to 2% at tt and ss_cold). The pole-zero trim covers 10%, so the trim of a channel built that way must be checked at ff_hot on the ``channel`` and ``trim`` testbenches.
+Another input device brings another gate current, and the study reads its drop from the leakage sweep at the leakage less that change. Short devices carry less gate current than the landed one and raise the drop. The 2000/0.3 um device of the attenuated return carries 0.63 nA less at ff_hot, which raises the drop across the full Rf from 12 to 28 mV and lowers Rf's slope at its operating point by 16% (5% at ff_hot_low_supply, 0 to 1% at tt and ss_cold). The pole-zero trim covers 10%, so the trim of a channel built that way must be checked at ff_hot on the ``channel`` and ``trim`` testbenches.
 
 Plain shift
 ~~~~~~~~~~~
 
-``out_s`` is the CSA output plus S, where S is the drop of a current through an rppd matched to the rppd that sets the current. ``out_s`` is fed from vdda by a PMOS that needs 120 mV, and it carries the whole signal on top of ``in`` and the drop. With the landed device's drop, the input device therefore needs a VSG of 336, 330, 353 and 356 mV at 800 uA (tt, ss_cold, ff_hot, ff_hot_low_supply). S must keep the CSA output's own row and the common-mode margins of both shaper amplifiers, which takes about 80 mV at ff_hot with a device at the limit.
+``out_s`` is the CSA output plus S, where S is the drop of a current through an rppd matched to the rppd that sets the current. ``out_s`` is fed from vdda by a PMOS that needs 120 mV, and it carries the whole signal on top of ``in`` and the drop. With the landed device's drop, the input device therefore needs a VSG of 339, 328, 355 and 356 mV at 800 uA (tt, ss_cold, ff_hot, ff_hot_low_supply). S must keep the CSA output's own row and the common-mode margins of both shaper amplifiers, which takes about 77 mV at ff_hot with a device at the limit.
 
-One size must serve every corner. The best is 800/0.45 um (2.7 pF of gate) with a single S of 74 mV. Its floor is 275, 250, 306 and 310 e, and 297, 272, 327 and 330 e with the first biquad network at half impedance (estimate).
+The landed 800/0.45 um device has 367 mV at ff_hot, 12 mV above the limit, with a shift of 83 to 89 mV. Its floor is 276 e at tt and 306 e at ff_hot, and 297 and 327 e with the first biquad network. The best single size for every corner is 900/0.45 um (3.0 pF of gate) with a single S of 77 mV. Its floor is 270, 246, 300 and 304 e, and 292, 269, 321 and 325 e with the network, 6 e below the landed device at ff_hot. The run at f7e4851 chose 800/0.45 um with 74 mV, with a floor of 306 e at ff_hot.
 
 Attenuated return
 ~~~~~~~~~~~~~~~~~
@@ -47,16 +49,16 @@ Attenuated return
 
 Rf can keep its value, so the decay Rf Cf / a grows by 1/a and the Rpz copies must be scaled up by 1/a to match. Rf can instead be cut to a of its sections, which keeps the decay and the copies, and raises Rf's noise by 1/sqrt(a). Each section of a cut Rf then sees the same voltage as a section of an Rpz copy during a pulse, so their nonlinear resistances still track, while a full Rf at a of the signal does not. a = 0.75 frees no VSG, because ``vr`` sits three times the shift above ``out_s``.
 
-With a = 0.5 and Rf cut to two sections, the input device needs 305, 334, 280 and 284 mV at the landed drop. The best single size is 2000/0.3 um (3.8 pF of gate) with a shift of 160 mV. Its floor is 244, 222, 273 and 273 e, and 268, 246, 296 and 296 e with the first biquad network (estimate). Rf alone gives 107 e at ff_hot against 75 e for the full Rf. ``vr`` is then 128 mV below vdda at ff_hot and ``out_s`` 164 mV below it at 200 fC.
+With a = 0.5 and Rf cut to two sections, the input device needs 303, 336, 278 and 281 mV at the landed drop. The best single size is 2000/0.3 um (3.8 pF of gate) with a shift of 156 mV. Its floor is 245, 227, 274 and 273 e, and 269, 251, 297 and 296 e with the first biquad network. Rf alone gives 108 e at ff_hot against 76 e for the full Rf. ``vr`` is then 138 mV below vdda at ff_hot and ``out_s`` 169 mV below it at 200 fC.
 
 Choice
 ~~~~~~
 
-The attenuated return with a = 0.5 and Rf cut to two of its four sections has the lower floor, 273 e at ff_hot and ff_hot_low_supply against 306 and 310 e for the plain shift, and 296 e against 330 e with the first biquad network (estimate). Keeping the full Rf instead doubles the decay to 44 us for 4 e less, and a = 0.25 with the full Rf quadruples it to 87 us for 12 e less.
+In the run at f7e4851 the attenuated return with a = 0.5 and Rf cut to two of its four sections had the lower floor, 273 e at ff_hot and ff_hot_low_supply against 306 and 310 e for the plain shift, and 296 e against 330 e with the first biquad network (then an estimate). The built channel gives the same order: 297 e at ff_hot with the network against 321 e for the best plain-shift size and 327 e for the landed device. Keeping the full Rf instead doubles the decay to 43 us for 7 e less, and a = 0.25 with the full Rf quadruples it to 86 us for 12 e less.
 
-The plain shift is built, with an 800/0.6 um input device and a shift of 72 mV at tt. The deciding figure is the gate range of the Rpz copies at ss_cold. The copies stay at the CSA output's level, so their gate generator ``vg_pz`` must sit one replica VSG below it, and its 190 nA sink needs about 0.1 V above vssa to stay saturated at -20 C. With the plain shift the CSA output sits at 503 mV at ss_cold, ``vg_pz`` at 55 mV, and a copy's VSG is already 13 mV below Rf's (447 against 460 mV, ``csa`` at ss_cold on the schematic). The single 160 mV shift of the attenuated return puts the output 22 to 41 mV lower at tt and ss_cold, which drives the sink further into triode and the copies' resistance further from Rf's at a corner where no trim is chosen. The noise of the divider and of ``vr`` would reach ``in`` only through Rf, and the larger input device would need the charge loop's compensation scaled.
+The plain shift is built. It was first built with an 800/0.6 um input device and a shift of 72 mV at tt, and the input device is now 800/0.45 um (Noise attempts in Design failures). The deciding figure is the gate range of the Rpz copies at ss_cold. The copies stay at the CSA output's level, so their gate generator ``vg_pz`` must sit one replica VSG below it, and its 190 nA sink needs about 0.1 V above vssa to stay saturated at -20 C. With the plain shift the CSA output sits at 502 mV at ss_cold, ``vg_pz`` near 52 mV, and a copy's VSG is already 15 mV below Rf's (450 against 465 mV, ``csa`` at ss_cold on the extracted core in this run). The 156 mV shift of the attenuated return puts the output 7 to 15 mV below the built channel's at tt and ss_cold (25 to 34 mV below that of the best plain-shift size), which drives the sink further into triode and the copies' resistance further from Rf's at a corner where no trim is chosen. The noise of the divider and of ``vr`` would reach ``in`` only through Rf, and the larger input device would need the charge loop's compensation scaled.
 
-What remains above the floor at ff_hot is structural. The measured contributions of the ``noise`` run at ff_hot (529 e) hold 163 e from the CSA sink, 126 e from its mirror branch, 147 e and 118 e from the two shaper amplifiers and 193 e from the shaper resistors, so the channel stays above 350 e at ff_hot with either shift unless those parts fall as well.
+What remains above the floor at ff_hot is structural. The measured contributions of the ``noise`` run at ff_hot (444 e, schematic) hold 125 e and 147 e from the two shaper amplifiers, 156 e from the shaper resistors, 101 e from the CSA mirror branch, 98 e from its sink, 99 e from Rf and 78 e from the ``vref2`` path, so the channel stays above 350 e at ff_hot with either return unless those parts fall as well.
 
 Tables
 ------
