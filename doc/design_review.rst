@@ -155,7 +155,7 @@ The plan was reviewed before design work, by reading and hand calculation only, 
    * - 29
      - CI took 1788 s on 8 cores, at its 30 minute aim, set by the serial ``short_powerdown`` deck at ss_cold (about 15 minutes).
      - medium
-     - The deck runs its six cases in three parts of two cases each, which signoff runs side by side through a swept parameter, with no case dropped.
+     - The deck runs its six cases in three parts of two cases each, which signoff runs side by side through a swept parameter, with no case dropped. The channel's configuration takes every core, and the reference runs carry no clock breakpoints. The clean-clone CI run at 5dbf434 took 1729 s (1907 s at b844897).
      - CI wall time in the README
    * - 30
      - The class-AB output of the shaper amplifiers is nominal, because gate tunnelling moves a quasi-floating gate held only by a cut-off device, so the helpers run at a tenth of the diode current and deliver 1.9 to 4.0 times the quiescent current.
