@@ -24,9 +24,6 @@ HEADROOM_MIN = 0.200
 FEED_HEADROOM = 0.120
 SHIFTS = (0.15, 0.20)
 ATTENUATIONS = (0.75, 0.5, 0.25)
-# The first biquad network is built at half impedance (Cd of 40 pF), so its
-# measured contribution stands as it is.
-NETWORK_RATIO = 1.0
 FOLD_DRAINS = (0.35, 0.45, 0.55, 0.65)
 CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_low_supply")
 TEMPERATURES = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0, "ff_hot_low_supply": 85.0}
@@ -252,7 +249,7 @@ def read_detectors(folder, corner):
                              f"{1e3 * (rail - top):.1f} mV")
         detectors.append({"name": run.name[len(corner) + 6:], "headroom": headroom,
                           "vsg": rail - level, "swing": top - base, "drop": base + shift - level,
-                           "shift": shift})
+                          "shift": shift})
     if len(detectors) != 2:
         raise FloorError(f"{folder}: expected the 2 and 20 pF runs at {corner}, found {len(detectors)}")
     return detectors
@@ -481,7 +478,9 @@ def study(runs, rst):
         rf = levels[corner]["rf_mohm"] * 1e6 * factor
         return channel.parallel(np.sqrt(4 * BOLTZMANN * channel.temperature / rf))
 
-    network = {corner: rss(*networks[corner].values()) * NETWORK_RATIO ** 0.5 for corner in CORNERS}
+    # the first biquad network is built at half impedance (Cd of 40 pF), so
+    # its measured contribution is added as it is
+    network = {corner: rss(*networks[corner].values()) for corner in CORNERS}
 
     def evaluate(option, corner, size, shift=None):
         """Cases at both detectors for one size, or None outside the leakage sweep."""
@@ -797,7 +796,7 @@ def study(runs, rst):
             continue
         index, entries = common[name]
         decay = levels["ff_hot"]["rf_mohm"] * channels["ff_hot"].cf * 1e6 * rf_factor / attenuation
-        rpz = grouped["ff_hot"]["Rpz copies and trim segments"] * (NETWORK_RATIO * attenuation / rf_factor) ** 0.5
+        rpz = grouped["ff_hot"]["Rpz copies and trim segments"] * (attenuation / rf_factor) ** 0.5
         row = [name, size_name(at("ff_hot", index)), f"{1e3 * entries['ff_hot'][0]['shift']:.0f}"]
         row += [f"{entries[corner][1]['floor']:.0f}" for corner in CORNERS]
         row += [f"{entries[corner][1]['network']:.0f}" for corner in CORNERS]

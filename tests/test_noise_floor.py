@@ -213,15 +213,6 @@ def test_detectors_drop_across_rf(tmp_path):
     assert small["shift"] == pytest.approx(0.083)
 
 
-def test_detectors_without_shift_fail(tmp_path):
-    write_detector(tmp_path, "ff_hot_cdet_2p")
-    write_detector(tmp_path, "ff_hot_cdet_20p")
-    log = tmp_path / "ff_hot_cdet_20p" / "run.log"
-    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("shift")))
-    with pytest.raises(noise_floor.FloorError):
-        noise_floor.read_detectors(tmp_path, "ff_hot")
-
-
 def test_detectors_one_missing(tmp_path):
     write_detector(tmp_path, "ff_hot_cdet_2p")
     with pytest.raises(noise_floor.FloorError):
@@ -235,11 +226,12 @@ def test_detectors_headroom_disagrees(tmp_path):
         noise_floor.read_detectors(tmp_path, "ff_hot")
 
 
-def test_detectors_missing_figure(tmp_path):
+@pytest.mark.parametrize("figure", ["top", "shift"])
+def test_detectors_missing_figure(tmp_path, figure):
     write_detector(tmp_path, "ff_hot_cdet_2p")
     write_detector(tmp_path, "ff_hot_cdet_20p")
     log = tmp_path / "ff_hot_cdet_20p" / "run.log"
-    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("top")))
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith(figure)))
     with pytest.raises(noise_floor.FloorError):
         noise_floor.read_detectors(tmp_path, "ff_hot")
 
