@@ -62,13 +62,15 @@ xnet2      v1 o2 b2 out vssa shaper_net2
 
 * amplifier sizes, shared with the amplifier bench
 .subckt shaper_amp_first vdda vssa inp inn out ibp pd pdb pre preb
+* short mirror nmos, so that the output keeps its gain at the bottom of a 200 fc pulse on 1.08 v
 xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
-+ ntail=22 nbleed=9 lbleed=2u wp=800u lp=0.5u ngp=80 wd=4u ld=1u b=6 wo=24u lo=1u
++ ntail=22 nbleed=9 lbleed=2u wp=800u lp=0.5u ngp=80 wd=4u ld=0.5u b=6 wo=24u lo=1u
 .ends
 
 .subckt shaper_amp_second vdda vssa inp inn out ibp pd pdb pre preb
+* wide short output pmos, so that the output keeps its gain near vdda at the top of a 200 fc pulse
 xamp       vdda vssa inp inn out ibp pd pdb pre preb shaper_amp
-+ ntail=18 nbleed=7 lbleed=3u wp=400u lp=1u ngp=40 wd=6u ld=1u b=4 wo=16u lo=1u wbat=20u
++ ntail=18 nbleed=7 lbleed=3u wp=400u lp=1u ngp=40 wd=6u ld=1u b=4 wo=48u lo=0.5u wbat=20u
 .ends
 
 .subckt shaper_net1 pz v1 b1 vssa
@@ -99,7 +101,7 @@ xc3c       a2 vssa cap_cmim w=100.55u l=100.55u
 xc3d       a2 vssa cap_cmim w=100.55u l=100.55u
 xc4a       o2 b2 cap_cmim w=60.77u l=60.77u
 xc4b       o2 b2 cap_cmim w=60.77u l=60.77u
-xload2     o2 vssa cap_cmim w=89u l=89u         ; keeps the load capacitive where the output filter turns resistive
+xload2     o2 vssa cap_cmim w=95u l=95u         ; keeps the load capacitive where the output filter turns resistive, sized for fast devices at -20 c
 cw_o2      o2 vssa 20f
 
 * output filter, keeps the amp2 noise above the pulse band off out
