@@ -162,3 +162,8 @@ The plan was reviewed before design work, by reading and hand calculation only, 
      - medium
      - Left for the shaper amplifier rework, which needs a large resistor that leaks above the tunnelling current. The ratios stay printed.
      - ``shaper_amp`` source and sink ratios
+   * - 31
+     - At 1.08 V with bcs passives both shaper amplifiers' output devices leave saturation at 200 fC, INL 1.43 to 2.01%.
+     - high
+     - Second amplifier's output PMOS 48/0.5 um, first amplifier's mirror NMOS 0.5 um long.
+     - ``low_supply`` row inl

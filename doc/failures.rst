@@ -135,6 +135,9 @@ First amplifier bandwidth at slow and hot
 Standby current read as a missing prefix
    At ss with bcs passives and -20 C the power-down current is 4.3 nA, and signoff took 0.0043 uA for a figure without its unit prefix and left the row unmeasured (``make crossings``). The ``standby`` bench lists ``ivdda_ua`` as printed.
 
+Output swing at 1.08 V with bcs passives
+   At 1.08 V with bcs passives the channel's gain is highest and its levels lowest, and INL read 1.82% on ff devices at 85 C and 1.43% and 2.01% on ss devices at -20 and 85 C against 1% (``signoff run signoff/low_supply.toml`` at ea433bb, extracted core). CI's corners do not reach these points, and the crossing run's 0.61% at slow and cold with bcs passives came from the circuits before the noise rework. A 200 fC pulse took the second amplifier's output to 220 to 250 mV below vdda, where its 16/1 um output PMOS (VDSsat about 0.3 V at rest on ss devices at 85 C) left saturation, and the first amplifier's output down to 80 to 210 mV, where its output NMOS did. Lowering ``vbl`` by 100 mV gave 0.74 to 1.11%, and a resistor that raised the first biquad's resting output moved the second biquad's baseline and gave 1.36 to 1.75% (exploration runs of the ``linearity`` deck). The second amplifier's output PMOS and its mirror are now 48/0.5 um, the first amplifier's diode and output NMOS are 0.5 um long, and the second amplifier's load capacitor went from 89 to 95 um to hold the second loop's margin on fast devices at -20 C with wcs passives (60.5 degrees without it). INL is 0.44%, 0.52% and 0.62% there (``.ci/run`` at 703b7be), and the three points stay rows of the project's own.
+
 Noise attempts
 --------------
 
