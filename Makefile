@@ -31,7 +31,7 @@ bench: all
 signoff: all
 	signoff run $(CONFIG)
 
-# outside CI, about 40 minutes
+# outside CI, about 45 minutes
 crossings: all
 	crossings/run
 

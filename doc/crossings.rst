@@ -6,7 +6,7 @@ CI signs the channel off at three corners. ss_cold pairs slow devices with the l
 Corners
 -------
 
-The crossing corners are defined in crossings/crossings.toml. A corner keeps the passives of its process in CI unless its name says otherwise. ``vddd`` follows ``vdda`` at every corner.
+The crossing corners are defined in crossings/crossings.toml and, for the three at 1.08 V with bcs passives, in signoff/low_supply.corners.toml, which CI's inl rows at those corners share. A corner keeps the passives of its process in CI unless its name says otherwise. ``vddd`` follows ``vdda`` at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -31,18 +31,25 @@ The crossing corners are defined in crossings/crossings.toml. A corner keeps the
      - 85
      - bcs
      - 10
-     - ``csa``, ``shaper_amp``, ``shaper``, ``standby``, ``channel``
+     - ``csa``, ``shaper_amp``, ``shaper``, ``standby``, ``channel``, ``linearity``
    * - fast_cold
      - ff
      - 1.32
      - -20
      - bcs
      - 10
-     - ``csa``, ``shaper_amp``, ``shaper``, ``standby``, ``channel``
+     - ``csa``, ``shaper_amp``, ``shaper``, ``standby``, ``channel``, ``linearity``
    * - slow_cold_fast_passives
      - ss
      - 1.08
      - -20
+     - bcs
+     - 10
+     - ``csa``, ``shaper_amp``, ``shaper``, ``standby``, ``channel``, ``linearity``
+   * - slow_hot_fast_passives
+     - ss
+     - 1.08
+     - 85
      - bcs
      - 10
      - ``csa``, ``shaper_amp``, ``shaper``, ``standby``, ``channel``, ``linearity``
@@ -52,7 +59,7 @@ The crossing corners are defined in crossings/crossings.toml. A corner keeps the
      - -20
      - wcs
      - 10
-     - ``csa``, ``shaper_amp``, ``shaper``, ``standby``, ``channel``
+     - ``csa``, ``shaper_amp``, ``shaper``, ``standby``, ``channel``, ``linearity``
    * - typical_detector_20p
      - tt
      - 1.2
@@ -75,16 +82,16 @@ The crossing corners are defined in crossings/crossings.toml. A corner keeps the
      - 20
      - ``channel``
 
-Slow and cold at the low supply is ss_cold itself, so it is not repeated. The passives are crossed with the devices at the temperature where that pairing is worst. With fast passives and slow devices the peaking time is shortest when cold, because the amplifiers then add least delay to the networks (376 ns on the ``shaper`` testbench at -20 C against 394 ns at 85 C). With slow passives and fast devices the biquad loops have their least phase margin when cold, where the input pairs have the most transconductance (58.3 degrees for the second loop at -20 C against 75.0 degrees at 85 C). Both comparisons come from one ``signoff sim`` run of ``shaper`` and ``shaper_amp`` at the four candidates, made while the corners were chosen.
+Slow and cold at the low supply is ss_cold itself, so it is not repeated. The passives are crossed with the devices at the temperature where that pairing is worst. With fast passives and slow devices the peaking time is shortest when cold, because the amplifiers then add least delay to the networks (376 ns on the ``shaper`` testbench at -20 C against 394 ns at 85 C). With slow passives and fast devices the biquad loops have their least phase margin when cold, where the input pairs have the most transconductance (58.3 degrees for the second loop at -20 C against 75.0 degrees at 85 C). Both comparisons come from one ``signoff sim`` run of ``shaper`` and ``shaper_amp`` at the four candidates, made while the corners were chosen. slow_hot_fast_passives pairs the same passives with slow devices at 85 C as well, because there the shaper amplifiers' output devices have the least room for a 200 fC pulse, so the linearity has its least margin.
 
 The ``channel`` testbench takes its detector from the parameter ``cdet`` (10 pF unless a corner sets it), so the three detector corners run the wake-up with 20 pF and CI still runs 10 pF. The ``csa`` testbench sweeps 2 and 20 pF at every corner by its own rows.
 
 Running
 -------
 
-``make crossings`` builds the co-simulation library and runs crossings/run, which calls ``signoff sim crossings/crossings.toml BENCHES --corner CORNER -j 2`` once for each corner, so that at most two simulations run at once, each on one thread. The whole set took 37 minutes on 2026-12-24. The log is build/crossings/crossings.log, and each corner's decks, logs and tables are in build/crossings/CORNER. The tables below are then written into this page by tools/crossings_table.py. Every testbench that contains ``csa_core`` simulates its extracted netlist with the other blocks as schematics, and signoff reports such a run as the schematic. ``make crossings`` exits non-zero when any row is missed or any run fails, after every corner has run. CI never calls it.
+``make crossings`` builds the co-simulation library and runs crossings/run, which calls ``signoff sim crossings/crossings.toml BENCHES --corner CORNER -j N`` once for each corner, with N the number of cores, so that a corner's testbenches run side by side, each on one thread. The whole set took 44 minutes on 2026-12-25. The log is build/crossings/crossings.log, and each corner's decks, logs and tables are in build/crossings/CORNER. The tables below are then written into this page by tools/crossings_table.py. Every testbench that contains ``csa_core`` simulates its extracted netlist with the other blocks as schematics, and signoff reports such a run as the schematic. ``make crossings`` exits non-zero when any row is missed or any run fails, after every corner has run. CI never calls it.
 
-crossings/crossings.toml includes signoff/crest.toml and only adds corners. signoff adds the corners to those of the locked limits (they cannot be overridden, but new names are accepted), so the rows, cells, models and benches are exactly those of CI, and signoff itself judges every figure against the specification's rows and the project's own. ``--corner`` replaces the corners of each row, so the rows that bind at one corner only are judged at every crossing as well. Those verdicts are printed for information. The gain and the active power bind at tt alone. The standby current binds at the fast corner at 85 C, which fast_hot_low_supply is as well, so that verdict counts.
+crossings/crossings.toml includes signoff/crest.toml and the low-supply corners and only adds corners. signoff adds the corners to those of the locked limits (they cannot be overridden, but new names are accepted), so the rows, cells, models and benches are exactly those of CI, and signoff itself judges every figure against the specification's rows and the project's own. ``--corner`` replaces the corners of each row, so the rows that bind at one corner only are judged at every crossing as well. Those verdicts are printed for information. The gain and the active power bind at tt alone. The standby current binds at the fast corner at 85 C, which fast_hot_low_supply is as well, so that verdict counts.
 
 Results
 -------
@@ -95,7 +102,7 @@ Process, supply and temperature, and passives against devices:
 
 .. crossings begin
 
-Generated by tools/crossings_table.py from ``make crossings`` on 2026-12-24, every figure on the schematic.
+Generated by tools/crossings_table.py from ``make crossings`` on 2026-12-25, every figure on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -108,200 +115,223 @@ Generated by tools/crossings_table.py from ``make crossings`` on 2026-12-24, eve
      - fast_hot_low_supply
      - fast_cold
      - slow_cold_fast_passives
+     - slow_hot_fast_passives
      - fast_cold_slow_passives
    * - ``shaper_amp``
      - ``first_amp_a0``
      - at least 40
      - dB
-     - 35.81 missed
-     - 34.67 missed
-     - 38.86 missed
-     - 36.84 missed
-     - 40.09 met
+     - 31.49 missed
+     - 29.88 missed
+     - 35.2 missed
+     - 32.5 missed
+     - 30.17 missed
+     - 36.63 missed
    * - ``shaper_amp``
      - ``second_amp_a0``
      - at least 40
      - dB
-     - 34.82 missed
-     - 33.28 missed
-     - 38.42 missed
-     - 36.34 missed
-     - 39.31 missed
+     - 32.68 missed
+     - 30.74 missed
+     - 35.85 missed
+     - 34.06 missed
+     - 31.57 missed
+     - 36.98 missed
    * - ``shaper_amp``
      - ``first_amp_gbw``
      - at least 60
      - MHz
-     - 50.27 missed
-     - 59.29 missed
-     - 77.14 met
-     - 73.09 met
-     - 69.22 met
+     - 62.03 met
+     - 73.29 met
+     - 94.06 met
+     - 88.53 met
+     - 70.1 met
+     - 84.31 met
    * - ``shaper_amp``
      - ``second_amp_gbw``
      - at least 60
      - MHz
-     - 32.1 missed
-     - 37.1 missed
-     - 61.21 met
-     - 51.01 missed
-     - 53.17 missed
+     - 24.43 missed
+     - 27.88 missed
+     - 47.61 missed
+     - 39.72 missed
+     - 28.55 missed
+     - 40.43 missed
    * - ``shaper_amp``
      - ``first_amp_noise``
      - at most 3
      - nV/rtHz
-     - 6.91 missed
-     - 6.777 missed
-     - 4.816 missed
-     - 5.056 missed
-     - 4.814 missed
+     - 6.349 missed
+     - 6.281 missed
+     - 4.322 missed
+     - 4.674 missed
+     - 6.35 missed
+     - 4.316 missed
    * - ``shaper_amp``
      - ``second_amp_noise``
      - at most 10
      - nV/rtHz
-     - 8.633 met
-     - 8.649 met
-     - 5.943 met
-     - 6.283 met
-     - 5.944 met
+     - 8.249 met
+     - 8.409 met
+     - 5.713 met
+     - 6.057 met
+     - 8.248 met
+     - 5.715 met
    * - ``shaper``
      - ``first_biquad_phase_margin``
      - at least 60
      - deg
-     - 72.82 met
-     - 71.73 met
-     - 61.36 met
-     - 67.41 met
-     - 64.15 met
+     - 84.78 met
+     - 86.56 met
+     - 67.6 met
+     - 78.5 met
+     - 84.4 met
+     - 70.07 met
    * - ``shaper``
      - ``second_biquad_phase_margin``
      - at least 60
      - deg
-     - 78.14 met
-     - 85.67 met
-     - 64.21 met
-     - 71.01 met
-     - 61.94 met
+     - 80.96 met
+     - 89.55 met
+     - 65.27 met
+     - 71.06 met
+     - 84.62 met
+     - 63.97 met
    * - ``shaper``
      - ``first_biquad_phase_margin_fast_cold``
      - at least 60
      - deg
-     - 69.78 met
-     - 66.14 met
-     - 61.36 met
-     - 67.41 met
-     - 64.15 met
+     - 79.86 met
+     - 76.36 met
+     - 67.6 met
+     - 78.5 met
+     - 78.5 met
+     - 70.07 met
    * - ``shaper``
      - ``second_biquad_phase_margin_fast_cold``
      - at least 60
      - deg
-     - 68.24 met
-     - 67.18 met
-     - 64.21 met
-     - 71.01 met
-     - 61.94 met
+     - 69.71 met
+     - 67.39 met
+     - 65.27 met
+     - 71.06 met
+     - 71.06 met
+     - 63.97 met
    * - ``csa``
      - ``csa_phase_margin``
      - at least 60
      - deg
-     - 82.15 met
-     - 63.59 met
-     - 74.37 met
-     - 77.9 met
-     - 73.87 met
+     - 79.16 met
+     - 62.69 met
+     - 73.52 met
+     - 74.56 met
+     - 68.6 met
+     - 77.04 met
    * - ``csa``
      - ``csa_headroom``
      - at least 200
      - mV
-     - 313.6 met
-     - 213.2 met
-     - 259.7 met
-     - 299.3 met
-     - 299.2 met
+     - 341.2 met
+     - 211.8 met
+     - 272.1 met
+     - 341 met
+     - 284.6 met
+     - 330.6 met
    * - ``channel``
      - ``peaking_time``
      - at least 375, at most 650
      - ns
-     - 605.9 met
-     - 421.5 met
-     - 392 met
-     - 402.2 met
-     - 565.6 met
+     - 618.8 met
+     - 434.4 met
+     - 396.4 met
+     - 410.6 met
+     - 436.1 met
+     - 570.9 met
    * - ``channel``
      - ``undershoot``
      - at most 2
      - %
-     - 0.5102 met
-     - 0.5501 met
-     - 0.5891 met
-     - 0.4392 met
-     - 0.5459 met
+     - 0.2528 met
+     - 0.3702 met
+     - 0.3365 met
+     - 0.543 met
+     - 0.3126 met
+     - 0.4815 met
    * - ``channel``
      - ``gain``
      - at least 2.25, at most 2.75
      - mV/fC
-     - 2.179 missed
-     - 2.569 met
-     - 2.762 missed
-     - 2.705 met
-     - 2.301 met
+     - 2.212 missed
+     - 2.577 met
+     - 2.892 missed
+     - 2.749 met
+     - 2.605 met
+     - 2.419 met
    * - ``channel``
      - ``function``
      - at least 200, at most 300
      - mV
-     - 217.9 met
-     - 256.9 met
-     - 276.2 met
-     - 270.5 met
-     - 230.1 met
+     - 221.2 met
+     - 257.7 met
+     - 289.1 met
+     - 274.9 met
+     - 260.5 met
+     - 241.9 met
    * - ``channel``
      - ``wake_baseline``
      - at most 5
      - mV
-     - 2.528 met
-     - 1.298 met
-     - 0.5093 met
-     - 2.436 met
-     - 0.6724 met
+     - 3.307 met
+     - 2.772 met
+     - 0.818 met
+     - 0.7693 met
+     - 1.914 met
+     - 1.804 met
    * - ``channel``
      - ``wake_peak``
      - at most 2
      - %
-     - 0.01445 met
-     - 0.1129 met
-     - 0.09618 met
-     - 0.0927 met
-     - 0.05422 met
+     - 0.1667 met
+     - 0.3318 met
+     - 0.1298 met
+     - 0.2246 met
+     - 0.212 met
+     - 0.08705 met
    * - ``channel``
      - ``power``
      - at most 2
      - mW
-     - 1.589 met
-     - 1.63 met
-     - 2.136 missed
-     - 1.593 met
-     - 2.137 missed
+     - 1.472 met
+     - 1.691 met
+     - 2.216 missed
+     - 1.499 met
+     - 1.541 met
+     - 2.2 missed
    * - ``linearity``
      - ``inl``
      - at most 1
      - %
-     - 0.3873 met
-     -
-     -
-     - 0.6142 met
-     -
+     - 0.2243 met
+     - 0.4401 met
+     - 0.1528 met
+     - 0.52 met
+     - 0.6159 met
+     - 0.07478 met
    * - ``standby``
      - ``standby_current``
      - at most 5
      - uA
-     - 0.0174 met
-     - 0.3831 met
-     - 0.09408 met
-     - 0.004203 met
-     - 0.09408 met
+     - 0.02393 met
+     - 0.5186 met
+     - 0.1335 met
+     - 0.006177 met
+     - 0.02393 met
+     - 0.1335 met
    * - ``standby``
      - ``standby_input_clamp``
      - at most 0
      - mV
+     - 0 met
      - 0 met
      - 0 met
      - 0 met
@@ -314,7 +344,7 @@ Wake-up with a 20 pF detector:
 
 .. detector begin
 
-Generated by tools/crossings_table.py from ``make crossings`` on 2026-12-24, every figure on the schematic.
+Generated by tools/crossings_table.py from ``make crossings`` on 2026-12-25, every figure on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -330,84 +360,63 @@ Generated by tools/crossings_table.py from ``make crossings`` on 2026-12-24, eve
      - ``peaking_time``
      - at least 375, at most 650
      - ns
-     - 499.2 met
-     - 587.3 met
-     - 427.4 met
+     - 504.3 met
+     - 594.8 met
+     - 434.8 met
    * - ``channel``
      - ``undershoot``
      - at most 2
      - %
-     - 0.5154 met
-     - 0.4088 met
-     - 0.4901 met
+     - 0.3283 met
+     - 0.7067 met
+     - 0.2979 met
    * - ``channel``
      - ``gain``
      - at least 2.25, at most 2.75
      - mV/fC
-     - 2.444 met
-     - 2.258 met
-     - 2.609 met
+     - 2.532 met
+     - 2.314 met
+     - 2.647 met
    * - ``channel``
      - ``function``
      - at least 200, at most 300
      - mV
-     - 244.4 met
-     - 225.8 met
-     - 260.9 met
+     - 253.2 met
+     - 231.4 met
+     - 264.7 met
    * - ``channel``
      - ``wake_baseline``
      - at most 5
      - mV
-     - 0.7706 met
-     - 4.568 met
-     - 1.232 met
+     - 0.3386 met
+     - 4.135 met
+     - 2.599 met
    * - ``channel``
      - ``wake_peak``
      - at most 2
      - %
-     - 0.06712 met
-     - 0.0328 met
-     - 0.116 met
+     - 0.07831 met
+     - 0.1608 met
+     - 0.1604 met
    * - ``channel``
      - ``power``
      - at most 2
      - mW
-     - 1.857 met
-     - 1.553 met
-     - 2.115 missed
+     - 1.864 met
+     - 1.413 met
+     - 2.238 missed
 
 .. detector end
 
 Misses
 ------
 
-Every row of the specification that binds at a crossing is met there. The project's own rows of the shaper amplifiers are missed as they are at the CI corners, and ``first_amp_gbw`` is also missed at slow_hot and fast_hot_low_supply. The gain and the active power fall outside their rows at some crossings, where those rows do not bind.
+Every row of the specification that binds at a crossing is met there. The project's own rows of the shaper amplifiers first_amp_a0, second_amp_a0, second_amp_gbw and first_amp_noise are missed as they are at the CI corners, and ``first_amp_gbw`` is met at every crossing (62.0 MHz at slow_hot). The gain and the active power fall outside their rows at some crossings, where those rows do not bind.
 
-.. list-table::
-   :header-rows: 1
+An earlier run of this set missed the biquad loops' phase margins on fast devices at -20 C (Design failures, Biquad loops short of margin on cold fast devices), and both loops now also run there in CI.
 
-   * - Row
-     - Corner
-     - Figure
-     - Limit
-     - Cause
-   * - ``first_amp_gbw`` (own row)
-     - slow_hot
-     - 50.3 MHz
-     - at least 60 MHz
-     - The weak-inversion input pair has its least transconductance on slow devices at 85 C, into the larger load capacitor that the fast cold loops need.
-   * - ``first_amp_gbw`` (own row)
-     - fast_hot_low_supply
-     - 59.3 MHz
-     - at least 60 MHz
-     - As at slow_hot, with the pair's bias reduced by the low supply.
+At slow_cold_fast_passives the power-down supply current is 6.2 nA. signoff first took such a figure for one without its unit prefix and left the row unmeasured, so the ``standby`` testbench lists ``ivdda_ua`` as printed.
 
-The first amplifier's unity-gain frequency is not mended, because more pair current would come out of the power row's margin, and it stands in signoff/pending.
+The ``linearity`` testbench has its least margin at 1.08 V with bcs passives, where the bcs Cf raises the full-scale output and the shaper amplifiers have the least room to swing, with 0.44% at fast_hot_low_supply, 0.52% at slow_cold_fast_passives and 0.62% at slow_hot_fast_passives. CI runs it at those three corners as well (signoff/low_supply.toml). The charge loop has its least margin at fast_hot_low_supply (62.7 degrees at 2 pF, extracted ``csa_core``), and the CSA headroom its least there too (212 mV). The second biquad loop has its least margin at fast_cold_slow_passives (64.0 degrees). The gain lies outside its window at slow_hot (2.21 mV/fC) and fast_cold (2.89 mV/fC), and the active power reaches 2.20 to 2.22 mW at the fast corners at 1.32 V, while the 100 fC peak stays within its row (200 to 300 mV) at every crossing.
 
-The first run of this set, before the amplifier load capacitors were raised, missed two rows of the specification. The first biquad loop had 58.8 degrees at fast_cold and the second 58.3 degrees at fast_cold_slow_passives. The pairs are biased by a fixed current, so their transconductance follows 1/T and is highest at -20 C (2.11 mS at fast_cold against 1.85 mS at tt for the first pair), while the first amplifier's starved diodes carry the difference between the pair and bleed currents, which shrinks to 11.2 uA (15.1 uA at tt) with the tail at the edge of saturation. The mirror pole therefore stays put while the crossover rises to 29.4 MHz (23.4 MHz at tt). The load capacitors on both amplifier outputs were raised by 13 and 19%, which gives 61.4 and 61.9 degrees there, and both loops now also run on fast devices at -20 C in CI (the project's rows first_biquad_phase_margin_fast_cold and second_biquad_phase_margin_fast_cold). The figures of that first run come from the same command on the previous circuits, with the operating points taken from the ``shaper`` testbench's decks.
-
-At slow_cold_fast_passives the power-down supply current is 4.2 nA. signoff first took such a figure for one without its unit prefix and left the row unmeasured, so the ``standby`` testbench lists ``ivdda_ua`` as printed.
-
-The ``linearity`` testbench has its least margin at slow_cold_fast_passives, where the bcs Cf raises the full-scale output on a 1.08 V supply and the INL reaches 0.61%. The charge loop has its least margin at fast_hot_low_supply (63.6 degrees at 2 pF, extracted ``csa_core``), and the CSA headroom its least there too (213 mV). The gain lies outside its window at slow_hot (2.18 mV/fC) and fast_cold (2.76 mV/fC), and the active power reaches 2.11 to 2.14 mW at the fast corners at 1.32 V, while the 100 fC peak stays within its row (200 to 300 mV) at every crossing.
-
-With a 20 pF detector the wake-up rows hold at the three CI corners, with the least margin at slow_cold_detector_20p. There the baseline 10 us after the release lies 4.6 mV from that of the run which starts at the active operating point, against 3.6 mV with 10 pF at ss_cold. The 100 fC peak stays within 0.12% of settled.
+With a 20 pF detector the wake-up rows hold at the three CI corners, with the least margin at slow_cold_detector_20p. There the baseline 10 us after the release lies 4.1 mV from that of the run which starts at the active operating point, against 2.4 mV with 10 pF at ss_cold (CI run at 703b7be). The 100 fC peak stays within 0.17% of settled.

@@ -130,7 +130,7 @@ Biquad loops short of margin on cold fast devices
    The crossing runs gave the first loop 58.8 degrees at ff, 1.32 V and -20 C and the second 58.3 degrees with wcs passives there (``make crossings``). The pairs are biased by a fixed current, so their transconductance is highest when cold, while the first amplifier's starved diodes lose a quarter of their current and its mirror pole stays put. The load capacitors on both amplifier outputs were raised by 13 and 19%, which gives 61.4 and 61.9 degrees there, and both loops now also run at -20 C on fast devices in CI (rows of the project's own).
 
 First amplifier bandwidth at slow and hot
-   The first amplifier's unity-gain frequency is 50.3 MHz at ss, 1.08 V and 85 C and 59.3 MHz at ff, 1.08 V and 85 C against the project's own 60 MHz (``make crossings``, after the load capacitors were raised), because its weak-inversion pair has the least transconductance there. It is not mended and stands in signoff/pending, since more pair current would come out of the power row's margin.
+   The first amplifier's unity-gain frequency was 50.3 MHz at ss, 1.08 V and 85 C and 59.3 MHz at ff, 1.08 V and 85 C against the project's own 60 MHz (``make crossings``, after the load capacitors were raised), because its weak-inversion pair has the least transconductance there, and more pair current would have come out of the power row's margin. With the 0.5 um mirror devices of the swing repair (Output swing at 1.08 V with bcs passives) it is 62.0 MHz at slow_hot and 73.3 MHz at fast_hot_low_supply (``make crossings`` on 2026-12-25), and the row is met at every crossing.
 
 Standby current read as a missing prefix
    At ss with bcs passives and -20 C the power-down current is 4.3 nA, and signoff took 0.0043 uA for a figure without its unit prefix and left the row unmeasured (``make crossings``). The ``standby`` bench lists ``ivdda_ua`` as printed.
