@@ -103,7 +103,7 @@ The project needs the `signoff` command of this machine, which judges every benc
 
 ![csa_core layout](doc/csa_core_layout.png)
 
-`signoff run signoff/csa_core.toml` runs the kit's DRC deck, the LVS match and the capacitance extraction, and the `csa` bench on the extracted core. Every channel bench of signoff/crest.toml simulates the extracted `csa_core` with the other blocks as schematics. The charge-loop phase margin on the extracted core is 63.4 to 90.8 degrees over the three corners at 2 and 20 pF, against 60 (`signoff run signoff/csa_core.toml -j 2` at 9e7bfc2, 2026-12-24, outside CI). The lowest figure, at ff_hot and 2 pF, is 70.2 degrees on the schematic (`signoff sim signoff/crest.toml csa --corner ff_hot --schematic`), and the extracted wiring takes the difference, about half of it on `out` and `pz`. signoff does not sign that row off, because the bench's bias and shaper amplifier blocks have no layout, and the row stands in signoff/pending with this reason. The kit's DRC deck also measures the substrate-tie distance (LU.b) and the wide-line metal spacing, so the project has no rule script of its own for them.
+`signoff run signoff/csa_core.toml` runs the kit's DRC deck, the LVS match and the capacitance extraction, and the `csa` bench on the extracted core. Every channel bench of signoff/crest.toml simulates the extracted `csa_core` with the other blocks as schematics. The charge-loop phase margin on the extracted core is 63.6 to 90.8 degrees over the three corners at 2 and 20 pF, against 60 (`signoff run signoff/csa_core.toml` in the clean-clone `.ci/run` at 703b7be, 2026-12-25). The lowest figure, at ff_hot and 2 pF, is 70.3 degrees on the schematic (`signoff sim signoff/crest.toml csa --corner ff_hot --schematic` at 7378432), and the extracted wiring takes the difference, about half of it on `out` and `pz`. signoff does not sign that row off, because the bench's bias and shaper amplifier blocks have no layout, and the row stands in signoff/pending with this reason. The kit's DRC deck also measures the substrate-tie distance (LU.b) and the wide-line metal spacing, so the project has no rule script of its own for them.
 
 ## Shaper amplifier output current
 
