@@ -167,3 +167,8 @@ The plan was reviewed before design work, by reading and hand calculation only, 
      - high
      - Second amplifier's output PMOS 48/0.5 um, first amplifier's mirror NMOS 0.5 um long.
      - ``low_supply`` row inl
+   * - 32
+     - The datasheet allowed ``vddd`` below ``vdda``, gave no power-up procedure and omitted the bench current that ``ibias`` sinks in power-down.
+     - medium
+     - ``vddd`` tied to ``vdda``, ``pd`` or ``rst_n`` held through power-up, the bench current stated.
+     - the datasheet

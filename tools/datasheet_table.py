@@ -28,7 +28,8 @@ LINES = [
     ("wake_peak", "Peak 10 us after release", "100 fC, from settled", "2 or less", EXTRACTED),
     ("short_powerdown_baseline", "Baseline after a short power-down", "from settled", "5 or less", EXTRACTED),
     ("power", "Active power", "tt, both supplies and the bench current", "2 or less", EXTRACTED),
-    ("standby_current", "Power-down current, vdda", "ff_hot, clock stopped", "5 or less", EXTRACTED),
+    ("standby_current", "Power-down current, vdda", "ff_hot, clock stopped. In power-down ``ibias`` still sinks the bench current, "
+     "which comes from the bias source and is not part of the power-down current.", "5 or less", EXTRACTED),
     ("csa_headroom", "CSA output below vdda", "200 fC, 2 and 20 pF", "200 or more", EXTRACTED),
     ("csa_phase_margin", "Charge loop phase margin", "2 and 20 pF", "60 or more", EXTRACTED),
     ("first_biquad_phase_margin", "First biquad loop phase margin", "", "60 or more", SCHEMATIC),

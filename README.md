@@ -129,7 +129,7 @@ The AC figures were checked at tt, on the core before the level shift, against a
 | Port | Direction | Description |
 |---|---|---|
 | vdda, vssa | supply | analog, 1.08 to 1.32 V |
-| vddd, vssd | supply | sequencer and gates, same range |
+| vddd, vssd | supply | sequencer and gates, tied to vdda |
 | in | input | detector, 10 pF nominal, 2 to 20 pF |
 | out | output | shaper output, drives 2 pF |
 | ibias | input | 10 uA bench current into the pin |
