@@ -294,4 +294,4 @@ CI over its aim after the level shift
    The clean-clone CI run at b844897 took 1907 s against the 30 minute aim. Three causes were measured (``signoff sim`` of single benches, 2026-12-24). signoff starts the runs in the order of the rows, and the nine ``short_powerdown`` runs, the longest of the configuration (648 s for part 1 at ss_cold, extracted core), came from the project's own rows after every row of the specification, so they started last. The channel's configuration ran on six of the eight cores and left two idle once the drawn core's shorter configuration had ended. And the reference runs from the active operating point kept a clock source of zero amplitude whose edges still set breakpoints, every 50 ns through the ``short_powerdown`` reference and through the first 8 us of the ``channel`` one. The short power-down rows now head the project's own rows, the channel's configuration takes every core, and the reference runs move the clock's first edge past their end. signoff merges the specification's files before the project's, so its rows' runs still start first, and the short power-down runs at ss_cold set the end of the rows' stage. Part 1 of ``short_powerdown`` at ss_cold then took 515 s, its reference run 57 s against 120 s, and its figures moved by 0.02% of the peak and 0.001 mV of the baseline. ngspice's KLU solver, tried on the ``linearity`` deck at ss_cold to shorten the operating points (about 18 s each, most of it gmin stepping), ended at another operating point, with the sink gate filter node ``vbn_f`` at 20 mV against 0.75 V, and was not taken up. The clean-clone CI run at 5dbf434 took 1729 s: 1395 s for the channel's rows against 1563 s, and 312 s for the planted faults, most of it the ``channel`` run at tt that the gain fault needs.
 
 CI over its aim on a slow machine
-   The clean-clone CI run at 7378432 took 1885 s against the 30 minute aim, and the run at 703b7be, with the same circuits and configurations, 1608 s. The later run spent 196 CPU minutes against 165, so the machine ran slower, and the low-supply configuration's three ``linearity`` runs (437 s of its spec stage, beside the channel's run) add to the load. A third run at e9a299b, again with only documents changed, took 1919 s and 201 CPU minutes. It is not mended. The ``channel`` run at tt that the planted gain fault needs (315 s of the fault stage) is the first place to save time.
+   The clean-clone CI run at 7378432 took 1885 s against the 30 minute aim, and the run at 703b7be, with the same circuits and configurations, 1608 s. The later run spent 196 CPU minutes against 165, so the machine ran slower, and the low-supply configuration's three ``linearity`` runs (437 s of its spec stage, beside the channel's run) add to the load. A third run at e9a299b, again with only documents changed, took 1919 s and 201 CPU minutes, and a fourth at 2d51ced 1782 s and 184 CPU minutes. It is not mended, so the aim holds only with a few minutes to spare on a quiet machine. The ``channel`` run at tt that the planted gain fault needs (315 s of the fault stage) is the first place to save time.

@@ -85,7 +85,7 @@ The standby_input_clamp figure is clamped at zero by its bench: `standby` prints
 
 The project needs the `signoff` command of this machine, which judges every bench against the specification's limits (read `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason. `.ci/run` installs what it uses, runs `make all` and `make test`, then `signoff run` whole on signoff/crest.toml (the channel, kind models), and beside it on signoff/csa_core.toml (the drawn core, kind analog) and then signoff/low_supply.toml (the channel's linearity at 1.08 V with bcs passives, kind models), and prints signoff/pending.
 
-`.ci/run` took 1608 s of wall time on a clean clone with an empty HOME at 703b7be (2026-12-25, this machine's 8 visible cores), under the 30 minute aim, and 1885 s at 7378432 and 1919 s at e9a299b, over it, with the same circuits and configurations (only documents and reasons in signoff/pending differ). The later runs spent 196 and 201 CPU minutes against 165 for the same simulations, so the machine itself ran slower. The circuits before the shaper amplifier resizing took 1729 to 1798 s in three clean-clone runs on 2026-12-24. The 30 minute aim is therefore not held on a slow or loaded machine. In the run at 703b7be the channel's configuration spent 1289 s on its rows and 297 s on the planted faults (1546 and 315 s at 7378432, 1556 and 334 s at e9a299b), most of it the `channel` run at tt that the gain fault needs. It takes every core, while the drawn core's configuration and then the low-supply one run beside it with two jobs each. The `short_powerdown` bench runs its six cases in three parts of two cases each, which signoff runs side by side as the points of the parameter `part` that its rows sweep. signoff starts the runs in the order of the rows, the specification's first, so the short power-down parts start after the specification's benches, and their parts at ss_cold (about 10 minutes each) end the rows' stage.
+`.ci/run` took 1608 s of wall time on a clean clone with an empty HOME at 703b7be (2026-12-25, this machine's 8 visible cores), under the 30 minute aim, 1885 s at 7378432 and 1919 s at e9a299b, over it, and 1782 s at 2d51ced, under it again, with the same circuits and configurations (only documents, reasons in signoff/pending and a document generator differ). The runs over the aim spent 196 and 201 CPU minutes against 165 and 184 for the same simulations, so the machine itself ran slower. The circuits before the shaper amplifier resizing took 1729 to 1798 s in three clean-clone runs on 2026-12-24. The 30 minute aim is therefore not held on a slow or loaded machine. In the run at 703b7be the channel's configuration spent 1289 s on its rows and 297 s on the planted faults (1546 and 315 s at 7378432, 1556 and 334 s at e9a299b, 1435 and 319 s at 2d51ced), most of it the `channel` run at tt that the gain fault needs. It takes every core, while the drawn core's configuration and then the low-supply one run beside it with two jobs each. The `short_powerdown` bench runs its six cases in three parts of two cases each, which signoff runs side by side as the points of the parameter `part` that its rows sweep. signoff starts the runs in the order of the rows, the specification's first, so the short power-down parts start after the specification's benches, and their parts at ss_cold (about 10 minutes each) end the rows' stage.
 
 ## Blocks
 
